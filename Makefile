@@ -1,0 +1,40 @@
+PYTHON ?= python3
+COSIM  := build/cosim/ceres_control.so
+RTL    := rtl/ceres_control.sv rtl/ceres_control_ng.sv
+
+.PHONY: all cosim sim test unit signoff clean
+
+all: cosim
+
+# CONTROL LIBRARY FOR D_COSIM
+# vlnggen names its library after the first argument ending in .v, so with .sv sources it writes '.so'.
+$(COSIM): $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module ceres_control_ng -Wall \
+		$(abspath rtl/ceres_control_ng.sv) $(abspath rtl/ceres_control.sv) < /dev/null > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -f build/cosim/.so || { cat build/cosim/vlnggen.log; echo "vlnggen wrote no library"; exit 1; }
+	@printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(,outs_channel,22,0)' 'VL_DATA(,outs_array,20,0)' \
+		| cmp -s - build/cosim/_obj_dir/outputs.h || { echo "vlnggen changed the output order"; exit 1; }
+	mv build/cosim/.so $@
+
+cosim: $(COSIM)
+
+# MAIN JOB
+sim: $(COSIM)
+	signoff sim signoff/ceres.toml sine --corner tt
+
+# TESTS
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(COSIM)
+	@status=0; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		signoff run $$config || status=1; \
+	done; \
+	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
+
+test: unit signoff
+
+clean:
+	rm -rf build

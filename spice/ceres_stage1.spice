@@ -1,0 +1,138 @@
+
+.subckt ceres_stage1 VDD VSS VIN VREF1 VCM CLKB TRK MSB LSB HPRE TOP HI
+
+* ARRAY
+* msb group, 16 units
+XCM0 TOP bottom_msb sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCM1 TOP bottom_msb sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCM2 TOP bottom_msb sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCM3 TOP bottom_msb sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCM4 TOP bottom_msb sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCM5 TOP bottom_msb sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCM6 TOP bottom_msb sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCM7 TOP bottom_msb sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCM8 TOP bottom_msb sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCM9 TOP bottom_msb sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCM10 TOP bottom_msb sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCM11 TOP bottom_msb sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCM12 TOP bottom_msb sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCM13 TOP bottom_msb sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCM14 TOP bottom_msb sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCM15 TOP bottom_msb sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+* lsb group, 8 units
+XCL0 TOP bottom_lsb sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCL1 TOP bottom_lsb sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCL2 TOP bottom_lsb sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCL3 TOP bottom_lsb sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCL4 TOP bottom_lsb sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCL5 TOP bottom_lsb sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCL6 TOP bottom_lsb sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCL7 TOP bottom_lsb sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+* offset unit, 8 units
+XCO0 TOP bottom_offset sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCO1 TOP bottom_offset sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCO2 TOP bottom_offset sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCO3 TOP bottom_offset sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCO4 TOP bottom_offset sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCO5 TOP bottom_offset sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCO6 TOP bottom_offset sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCO7 TOP bottom_offset sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+
+* HI CAPACITOR
+XCH0 HI VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCH1 HI VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCH2 HI VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCH3 HI VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCH4 HI VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCH5 HI VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCH6 HI VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCH7 HI VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCH8 HI VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCH9 HI VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCH10 HI VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCH11 HI VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCH12 HI VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCH13 HI VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCH14 HI VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCH15 HI VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCH16 HI VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCH17 HI VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCH18 HI VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCH19 HI VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCH20 HI VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCH21 HI VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCH22 HI VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCH23 HI VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCH24 HI VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCH25 HI VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCH26 HI VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCH27 HI VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCH28 HI VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCH29 HI VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCH30 HI VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCH31 HI VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+
+* RELEASE SWITCHES
+* The top plate and Hi open on the falling CLKB edge, so TRK and HPRE act only as enables.
+XRT VDD VSS VCM CLKB TRK TOP ceres_release
+XRH VDD VSS VCM CLKB HPRE HI ceres_release
+
+* SHARED CONTROL
+XTRKB TRK VSS VSS VDD VDD track_b sky130_fd_sc_hd__inv_1
+
+* MSB GROUP DRIVERS
+* Each enable waits for the other two gates of its group to fall, so a bottom plate never sees two sources.
+XBMSB MSB VSS VSS VDD VDD msb_b sky130_fd_sc_hd__inv_1
+XEMSBI track_b msb_ref_on msb_vss_on VSS VSS VDD VDD msb_vin_enable sky130_fd_sc_hd__nor3_1
+XEMSBR TRK msb_b msb_vin_on msb_vss_on VSS VSS VDD VDD msb_ref_enable sky130_fd_sc_hd__nor4_1
+XEMSBS TRK MSB msb_vin_on msb_ref_on VSS VSS VDD VDD msb_vss_enable sky130_fd_sc_hd__nor4_1
+XDMSBIN msb_vin_enable VSS VSS VDD VDD msb_vin_on sky130_fd_sc_hd__buf_4
+XDMSBIP msb_vin_enable VSS VSS VDD VDD msb_vin_gate_p sky130_fd_sc_hd__inv_4
+XDMSBR msb_ref_enable VSS VSS VDD VDD msb_ref_gate_p sky130_fd_sc_hd__inv_1
+XDMSBRF msb_ref_gate_p VSS VSS VDD VDD msb_ref_on sky130_fd_sc_hd__inv_1
+XDMSBS msb_vss_enable VSS VSS VDD VDD msb_vss_on sky130_fd_sc_hd__buf_1
+
+* MSB GROUP SWITCHES
+XMMSBIN VIN msb_vin_on bottom_msb VSS sky130_fd_pr__nfet_01v8_lvt w=15.0 l=0.35 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 2/4 of the input gate, flat to 152 ohm at ss
+XMMSBIP VIN msb_vin_gate_p bottom_msb VDD sky130_fd_pr__pfet_01v8_lvt w=45.0 l=0.35 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58 $ 3x the nfet, covers the mid-rail dip
+XMMSBR VREF1 msb_ref_gate_p bottom_msb VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ settles to 0.1 LSB in 2.3 ns at ss
+XMMSBS VSS msb_vss_on bottom_msb VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ settles to 0.1 LSB in 2.3 ns at ss
+
+* LSB GROUP DRIVERS
+XBLSB LSB VSS VSS VDD VDD lsb_b sky130_fd_sc_hd__inv_1
+XELSBI track_b lsb_ref_on lsb_vss_on VSS VSS VDD VDD lsb_vin_enable sky130_fd_sc_hd__nor3_1
+XELSBR TRK lsb_b lsb_vin_on lsb_vss_on VSS VSS VDD VDD lsb_ref_enable sky130_fd_sc_hd__nor4_1
+XELSBS TRK LSB lsb_vin_on lsb_ref_on VSS VSS VDD VDD lsb_vss_enable sky130_fd_sc_hd__nor4_1
+XDLSBIN lsb_vin_enable VSS VSS VDD VDD lsb_vin_on sky130_fd_sc_hd__buf_2
+XDLSBIP lsb_vin_enable VSS VSS VDD VDD lsb_vin_gate_p sky130_fd_sc_hd__inv_2
+XDLSBR lsb_ref_enable VSS VSS VDD VDD lsb_ref_gate_p sky130_fd_sc_hd__inv_1
+XDLSBRF lsb_ref_gate_p VSS VSS VDD VDD lsb_ref_on sky130_fd_sc_hd__inv_1
+XDLSBS lsb_vss_enable VSS VSS VDD VDD lsb_vss_on sky130_fd_sc_hd__buf_1
+
+* LSB GROUP SWITCHES
+XMLSBIN VIN lsb_vin_on bottom_lsb VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.35 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 1/4 of the input gate, flat to 152 ohm at ss
+XMLSBIP VIN lsb_vin_gate_p bottom_lsb VDD sky130_fd_pr__pfet_01v8_lvt w=22.5 l=0.35 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ 3x the nfet, covers the mid-rail dip
+XMLSBR VREF1 lsb_ref_gate_p bottom_lsb VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ settles to 0.1 LSB in 2.3 ns at ss
+XMLSBS VSS lsb_vss_on bottom_lsb VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ settles to 0.1 LSB in 2.3 ns at ss
+
+* OFFSET UNIT DRIVERS
+XEOI track_b offset_ref_on VSS VSS VDD VDD offset_vin_enable sky130_fd_sc_hd__nor2_1
+XEOR TRK offset_vin_on VSS VSS VDD VDD offset_ref_enable sky130_fd_sc_hd__nor2_1
+XDOIN offset_vin_enable VSS VSS VDD VDD offset_vin_on sky130_fd_sc_hd__buf_2
+XDOIP offset_vin_enable VSS VSS VDD VDD offset_vin_gate_p sky130_fd_sc_hd__inv_2
+XDOR offset_ref_enable VSS VSS VDD VDD offset_ref_gate_p sky130_fd_sc_hd__inv_1
+XDORF offset_ref_gate_p VSS VSS VDD VDD offset_ref_on sky130_fd_sc_hd__inv_1
+
+* OFFSET UNIT SWITCHES
+XMOIN VIN offset_vin_on bottom_offset VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.35 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 1/4 of the input gate, as the lsb group
+XMOIP VIN offset_vin_gate_p bottom_offset VDD sky130_fd_pr__pfet_01v8_lvt w=22.5 l=0.35 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ as the lsb group
+XMOR VREF1 offset_ref_gate_p bottom_offset VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the lsb group
+
+* ESTIMATED WIRE
+CWT TOP VSS 10f $ estimated wire, equal on every released node
+CWH HI VSS 10f $ estimated wire, equal on every released node
+CWBM bottom_msb VSS 6f $ estimated wire
+CWBL bottom_lsb VSS 3f $ estimated wire
+CWBO bottom_offset VSS 3f $ estimated wire
+
+.ends ceres_stage1

@@ -47,17 +47,24 @@ def pwl(points):
 
 
 class Wave:
-    """A digital or DC level that changes at given times with a real edge."""
+    """A digital or DC level that changes at given times with a real edge. Changes may be given in any order
+    (shared arrays get theirs from more than one channel); they are sorted when the source is written."""
 
     def __init__(self, start):
-        self.points = [(0.0, start)]
+        self.start, self.changes = start, []
 
     def set(self, time, value):
-        if value != self.points[-1][1]:
-            self.points += [(time, self.points[-1][1]), (time + EDGE, value)]
+        self.changes.append((time, value))
 
     def line(self, name, node):
-        return f"V{name} {node} 0 {pwl(self.points)}"
+        points = [(0.0, self.start)]
+        for time, value in sorted(self.changes, key=lambda change: change[0]):
+            if value == points[-1][1]:
+                continue
+            if time <= points[-1][0]:
+                raise ValueError(f"{name}: changes at {time:.4e} s overlap")
+            points += [(time, points[-1][1]), (time + EDGE, value)]
+        return f"V{name} {node} 0 {pwl(points)}"
 
 
 def schedule(probes, vdd, vref1, vref2, tcq):

@@ -65,8 +65,11 @@ def judge(table, vdd, vref1, samples):
         codes.append(sum(bit << index for index, bit in enumerate(bits)))
         output_edge = edges[edges < instant][-1]
         edge = output_edge - LATENCY_CLOCKS * period
+        # Before the first sample every idle channel opens its top plate for half of each clock, so a
+        # release counts only when the plate is still open in the low phase that follows.
         near = [(abs(found - edge), channel, found) for channel in range(3) for found in release_times[channel]
-                if -period / 4 < found - edge < period / 2]
+                if -period / 4 < found - edge < period / 2
+                and waves.sample(time, table[f"v(xcore.xs1_{channel}.xrt.gate)"], found + 0.75 * period) > threshold]
         if len(near) != 1:
             raise ValueError(f"the sample of the clock edge at {edge * 1e9:.3f} ns has {len(near)} top-plate releases")
         _, channel, release = near[0]

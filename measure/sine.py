@@ -10,6 +10,7 @@ from measure import waves
 BITS = 7
 PERIOD_CLOCKS = 3
 LATENCY_CLOCKS = 9
+GROUP_WEIGHTS = (0.5, 0.25, 0.25)   # MSB, LSB and offset groups of the stage-1 array
 
 
 def ideal_code(voltage, vref1):
@@ -29,6 +30,32 @@ def aperture_delay(source_slope, source_value, tracked_value):
     if slope.size == 0 or np.sum(slope**2) == 0:
         raise ValueError("no sample has a slope to measure the aperture delay on")
     return float(np.sum(slope * lag) / np.sum(slope**2))
+
+
+def top_plate_gain(bottom_steps, top_steps):
+    """Gain from the array's weighted bottom-plate step to the top plate, by least squares with a constant.
+
+    Each row of bottom_steps holds one sample's steps of the MSB, LSB and offset groups (weights 1/2, 1/4 and
+    1/4 of the array). The constant takes the release pedestal, which is the same for every sample."""
+    steps = np.asarray(bottom_steps, dtype=float)
+    top = np.asarray(top_steps, dtype=float)
+    if steps.ndim != 2 or steps.shape[1] != len(GROUP_WEIGHTS) or steps.shape[0] != top.size or top.size < 3:
+        raise ValueError("each sample needs its three group steps and its top-plate step")
+    weighted = steps @ np.array(GROUP_WEIGHTS)
+    if np.ptp(weighted) == 0:
+        raise ValueError("the bottom-plate steps do not vary, so the gain is undefined")
+    (gain, _), *_ = np.linalg.lstsq(np.c_[weighted, np.ones_like(weighted)], top, rcond=None)
+    if not 0 < gain <= 1:
+        raise ValueError(f"a top-plate gain of {gain:.4g} is not a capacitive divider")
+    return float(gain)
+
+
+def held_voltage(bottom, top, vcm, gain):
+    """Input held on the array when its top plate opens, referred to the bottom plate.
+
+    The top plate's departure from VCM is charge on the whole top node, whose capacitance is the array's
+    divided by the gain."""
+    return np.asarray(bottom, dtype=float) - (np.asarray(top, dtype=float) - np.asarray(vcm, dtype=float)) / gain
 
 
 def uniform_instants(edges, releases):
@@ -57,7 +84,7 @@ def judge(table, vdd, vref1, samples):
     valid = valid[:samples]
     period = np.median(np.diff(edges))
 
-    codes, sample_edges, releases, tracked = [], [], [], []
+    codes, sample_edges, releases, channels = [], [], [], []
     release_times = [waves.crossings(time, table[f"v(xcore.xs1_{channel}.xrt.gate)"], threshold) for channel in range(3)]
     for instant in valid:
         strobe = instant + period / 2
@@ -75,9 +102,20 @@ def judge(table, vdd, vref1, samples):
         _, channel, release = near[0]
         sample_edges.append(edge)
         releases.append(release)
-        tracked.append(waves.sample(time, table[f"v(xcore.xs1_{channel}.bottom_msb)"], release))
+        channels.append(channel)
 
+    # Top-plate gain from the first trial, read just before the comparator's first evaluation
     releases = np.array(releases)
+    settled = np.array(sample_edges) + period / 2 - 0.1e-9
+    node = lambda channel, name: table[f"v(xcore.xs1_{channel}.bottom_{name})" if name != "top" else f"v(xcore.top{channel})"]
+    step = lambda name: np.array([waves.sample(time, node(channel, name), after) - waves.sample(time, node(channel, name), before)
+                                  for channel, before, after in zip(channels, releases, settled)])
+    gain = top_plate_gain(np.c_[step("msb"), step("lsb"), step("offset")], step("top"))
+
+    bottom = np.array([waves.sample(time, node(channel, "msb"), release) for channel, release in zip(channels, releases)])
+    top = np.array([waves.sample(time, node(channel, "top"), release) for channel, release in zip(channels, releases)])
+    tracked = held_voltage(bottom, top, waves.sample(time, table["v(xcore.vcm)"], releases), gain)
+
     source = table["v(vin_src)"]
     slope = np.gradient(source, time)
     delay = aperture_delay(waves.sample(time, slope, releases), waves.sample(time, source, releases), tracked)
@@ -89,6 +127,7 @@ def judge(table, vdd, vref1, samples):
     return {
         "max_code_error": worst_error(codes, ideal),
         "aperture_ns": delay * 1e9,
+        "top_plate_gain": gain,
         "skew_ps": float(np.max(np.abs(releases - instants))) * 1e12,
         "vref1_excursion_mv": float(np.max(np.abs(reference - vref1))) * 1e3,
         "codes": codes,

@@ -61,6 +61,7 @@ def deck(levels, header, netlist, title="staircase"):
         "set wr_vecnames",
         "option numdgt=9",
         f"wrdata codes.dat {saved}",
+        "quit",
         ".endc",
         ".end",
         "",

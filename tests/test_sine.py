@@ -80,3 +80,32 @@ def test_read_table_by_name(tmp_path):
     columns = waves.read_table(table)
     assert columns["v(a)"].tolist() == [1.5, 2.5]
     assert columns["time"].tolist() == [0, 1e-9]
+
+
+def test_top_plate_gain_recovers_a_known_divider():
+    rng = np.random.default_rng(7)
+    steps = rng.uniform(-0.9, 0.9, size=(48, 3))
+    for gain, pedestal in ((0.335, 2e-3), (0.9, -1e-3)):
+        top = gain * (steps @ np.array(sine.GROUP_WEIGHTS)) + pedestal
+        assert sine.top_plate_gain(steps, top) == pytest.approx(gain, rel=1e-6)
+
+
+def test_top_plate_gain_weighs_the_msb_group_double():
+    steps = np.array([[0.2, 0.0, 0.0], [0.0, 0.4, 0.0], [0.0, 0.0, -0.4], [0.1, 0.1, 0.1]])
+    top = 0.5 * np.array([0.1, 0.1, -0.1, 0.1])
+    assert sine.top_plate_gain(steps, top) == pytest.approx(0.5)
+
+
+def test_top_plate_gain_rejects_bad_input():
+    with pytest.raises(ValueError):
+        sine.top_plate_gain(np.ones((5, 2)), np.ones(5))
+    with pytest.raises(ValueError):
+        sine.top_plate_gain(np.ones((5, 3)), np.ones(5))
+    with pytest.raises(ValueError):
+        sine.top_plate_gain([[0.1, 0, 0], [0.2, 0, 0], [0.3, 0, 0]], [-0.01, -0.02, -0.03])
+
+
+def test_held_voltage_counts_the_whole_top_node():
+    # A top plate 10 mV above VCM on a node three times the array holds 30 mV less than its bottom plate.
+    assert sine.held_voltage(0.9, 1.21, 1.2, 1 / 3) == pytest.approx(0.87)
+    assert sine.held_voltage([0.9, 0.5], [1.19, 1.2], [1.2, 1.2], 0.5).tolist() == pytest.approx([0.92, 0.5])

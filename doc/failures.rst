@@ -1,0 +1,82 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first cut, with its cause and the fix that went in.
+Figures are from the schematic at tt unless stated.
+
+Control library named ``.so``
+-----------------------------
+
+``ngspice vlnggen`` names its library after the first source that ends in ``.v``. With ``.sv`` sources it
+wrote a file called ``.so`` and d_cosim could not find the library it was told to load. The Makefile now
+checks that ``.so`` was written and renames it to ``build/cosim/ceres_control.so``.
+
+Upper output bits lost in d_cosim
+---------------------------------
+
+The first wrapper packed all 42 control outputs into one vector. The switches of the Down array and the
+port mux never moved, because the shim that vlnggen generates shifts a C ``int`` and drops every bit above
+31. The wrapper now has one input vector and two output vectors of 23 and 21 bits, and the Makefile fails
+when vlnggen's output header lists them in another order.
+
+Schedule step overflowed five bits
+----------------------------------
+
+``step_of`` first formed ``count + 18 - 3*channel`` in the five bits of the counter, which wrapped for
+channel 0 late in the 18-cycle pattern and put two channels into tracking at once. The arithmetic is now
+six bits wide before the modulo.
+
+Kickback flipped decisions behind the port mux
+----------------------------------------------
+
+With the comparator inputs reached only through the mux paths (about 1 kohm at tt), the charge that the
+input pair draws at the start of evaluation was not supplied fast enough by the 243 fF behind the path,
+and the comparator inputs moved by tens of millivolts before the latch decided. Decisions 5 mV from the
+threshold came out wrong. We put 100 fF of cap_mim_m3_1 directly on each comparator input (Q and P).
+This holds the decisions, but it attenuates both ports: the mismatch bench measures a port-1 gain of 0.355
+from VIN where the plan assumed about 0.93. Every offset and noise figure at the comparator is therefore
+multiplied by about 2.8 when referred to VIN. A lower-impedance mux path or a smaller comparator input
+pair would let these capacitors shrink, and that is the next step for the port mux.
+
+Pedestal of the release switch
+------------------------------
+
+The first release cell was a bare PMOS. Its channel charge left a pedestal of several millivolts that
+depended on the impedance of the node it released, so the stage-1 top plate (with its bottom plates on a
+low-impedance source) and Hi (floating on its units) carried different pedestals. A half-width dummy
+PMOS, driven from the inverted gate, now takes back most of that charge. The switch bench prints each
+release cell's resistance, and the three agree within 3% at every corner.
+
+Port-mux imbalance between the phases
+-------------------------------------
+
+Port 1 reached the comparator without a path, while port 2 went through a stacked transmission-gate
+path, so the two ports saw different series resistance and junction loading, and kickback landed on them
+unequally. Port 1 now passes through a replica of a port-2 path that is always on, and each Hi carries two
+dummy path ends.
+
+Waveform changes out of order in the mismatch bench
+---------------------------------------------------
+
+The mismatch bench writes one PWL source for each control signal. Channels 0 and 2 share the Up array,
+so its precharge and bottom-plate sources get changes from two channels, and these were appended in the
+order of the channels instead of in time. ngspice rejected the non-monotonic PWL. The source writer now
+sorts each signal's changes and fails on two changes at the same instant.
+
+Idle channels confused the sine measurement
+-------------------------------------------
+
+Before the first sample, the sequencer leaves every channel tracking, and each release cell opens and
+closes with CLKB every cycle. The sine measurement took these as sampling instants and found several
+releases for one sample. A release now counts only when the top plate is still open three quarters of a
+clock later.
+
+Aperture delay missed the top-plate lag
+---------------------------------------
+
+The sine measurement first took the tracked voltage from the bottom plate alone. The plate also lags on
+its top side, because the top-plate release switch is in the tracking loop and the top plate moves from
+VCM by about R times C times dVIN/dt. Fitted to the codes, the sampled input lagged the source by 0.72 ns
+more than the measured aperture delay, which showed as errors of up to 5 LSB at the fast slopes. The
+measurement now takes the held charge as the bottom-plate voltage less the top plate's departure from
+VCM at the release instant.

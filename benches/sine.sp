@@ -21,7 +21,7 @@ RSIG vin_src vin_pin 100
 .meas tran iref2 avg i(VREF2) from={tpow} to={tpow_end}
 .meas tran power_mw param='-(ivdd*vdd + iref1*vref1 + iref2*vref2)*1e3'
 
-.tran 100p {tstop}
+.tran 20p {tstop}
 .control
 save v(vin_src) v(clk_pin) v(vref1_pin) v(dvalid) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(xcore.xs1_0.xrt.gate) v(xcore.xs1_1.xrt.gate) v(xcore.xs1_2.xrt.gate)

@@ -80,3 +80,39 @@ VCM by about R times C times dVIN/dt. Fitted to the codes, the sampled input lag
 more than the measured aperture delay, which showed as errors of up to 5 LSB at the fast slopes. The
 measurement now takes the held charge as the bottom-plate voltage less the top plate's departure from
 VCM at the release instant.
+
+Stage-2 arrays not precharged after reset
+-----------------------------------------
+
+The stage-2 release cell opens its top plate only in the half cycle after PRE rises, so that a late PRE
+cannot close the switch again. Reset held PRE high, so neither array saw a rising PRE before its first
+sample, and each started from whatever its floating top plate held. At ff the first two codes of the sine
+were 4 and 12 LSB low (the Up and Down tops sat 30 mV below VCM). Reset now clears PRE, and the first use
+of each array gets its precharge window.
+
+Stage-dependent threshold above its limit
+-----------------------------------------
+
+The LSB-phase threshold differs from the MSB-phase threshold by more than the specification's 2 mV,
+with mismatch off, in the mismatch bench at tt. Three attempts are recorded:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - stage_shift_mv, worst of six at tt, no mismatch
+   * - 1
+     - Release cell of 9 um with a half-width dummy, driven by nand2_2
+     - -5.9 (channels 0 and 1: -1.5 at code 0, -3.4 at code 31)
+   * - 2
+     - Release cell of 27 um (nand2_4, inv_2 for the dummy), which cut the aperture delay and the
+       sine's offset
+     - +5.0 (channel 2: +1.2 at code 0)
+   * - 3
+     - Attempt 2 with the stage-2 release clock made a loaded clkinv_4 like CLKB, in the bench only
+     - +6.1, so the clock edge is not the cause; not kept
+
+The shift follows the release switch's size and changes sign with it, so it is charge that lands
+differently when the stage-2 top plate is released half a cycle before its first decision than when the
+stage-1 plate and Hi are released together. The row stays pending with its best figure.

@@ -65,7 +65,7 @@ module ceres_control (
       lsb          <= 3'b000;
       cen          <= 3'b000;
       sel          <= 9'b001_001_001;
-      pre          <= 2'b11;
+      pre          <= 2'b00;    // the precharge window opens only on a rising PRE
       d2u          <= 5'd0;
       d2d          <= 5'd0;
       result       <= 7'd0;

@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it. Each finding below is a case
+that failed on paper, with the fix that the design carries and the test or run that covers it. A second
+reading of the plan and the specification added the channel-skew case (S1). Status "done" means that the
+named run was made on the schematic at the corner given and its figure is in the README's results. Status
+"pending" names the part that will bring it, and the item stays in ``signoff/pending``.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R1
+     - Tracking lag of the sine through the source, the input gate and the top-plate switch was twice its
+       budget, so the sine row failed on the plan's own numbers.
+     - serious
+     - The lag is taken as one aperture delay per run, measured from the source to the charge held on the
+       array (bottom plate less the top plate's departure from VCM, scaled by the top node's gain, which
+       the same run measures from the first trial). Only the part that varies with VIN is budgeted. The
+       release switch is 27 um wide, so its lag on the whole top node is small and nearly linear.
+     - Sine bench prints ``aperture_ns`` (project row ``aperture``, at most 0.5 ns); switch bench prints
+       the input gate's spread at ss (project row ``input_gate_spread``). Done at tt; sine at ss and ff
+       as listed in the README.
+   * - R2
+     - Port 1 and port 2 were released by different switches, so their pedestals differed by 1 to 2 LSB.
+     - serious
+     - One release cell (``ceres_release``) for the stage-1 top plate, Hi and the stage-2 top plate, with
+       the same driver and a half-width dummy. The switch bench prints the three cells' resistances.
+     - ``sine_tt`` met; mismatch bench with mismatch off (``--samples 0``). Done. The stage-2 release
+       still lands differently from the stage-1 release, which shows as the stage shift (open, below).
+   * - R3
+     - With VCM at 0.9 V the last LSB decisions ran at 0.61 to 0.66 V with no overdrive at ss.
+     - serious
+     - VCM is VREF1 (1.2 V) on its own wire with 20 pF. LSB decisions lie in 0.9 to 1.2 V.
+     - Decision bench at 1.2 and 0.9 V common mode, ss, -40 and 85 C (``decision_time`` met);
+       mismatch bench at stage-2 codes 0 and 31 (``stage_shift``, open); ``dnl_63``. Done, with
+       ``stage_shift`` unmet.
+   * - R4
+     - Offset subtraction from a mid-scale shorted input could not resolve sub-LSB offsets.
+     - serious
+     - The model's record takes 32 DC levels over one LSB around mid-scale, the same for all channels.
+     - Pending with the model and its tests (``sndr``).
+   * - R5
+     - A neighbour's trial disturbed VREF1 and VCM during a held residue.
+     - serious
+     - 31 pF on VREF1 plus 69 pF behind about 5 ohm, VCM on its own branch with 20 pF, VREF2 with
+       20 pF.
+     - Sine bench prints ``vref1_excursion_mv`` (project row ``reference_at_decision``, at most 1 mV).
+       Done at tt; dnl at every corner.
+   * - R6
+     - Regular-Vt gates do not conduct near mid-rail at ss, -40 C, 1.71 V.
+     - serious
+     - Low-Vt transmission gates on every mid-rail node; low-Vt PMOS release switches at 1.2 V.
+     - Switch bench at ss (input gate over 0.3 to 1.5 V, release cells at 1.2 V) and muxpath bench
+       (paths over 0.9 to 1.2 V, project row ``port_settling``). Done.
+   * - R7
+     - The CPU budget was about a hundred times short.
+     - serious
+     - One mismatch bench serves the offset and stage-shift rows with the smallest circuit that carries
+       them, all searches advanced together from a ±12 mV bracket at VIN. The CPU times were measured
+       and the budget in the README is written from them.
+     - README, CPU time of each bench and CI's wall time. Done.
+   * - S1
+     - Each channel's sampling instant followed its own ``trk`` bit, so a late bit would skew every third
+       sample unseen (200 ps gives 1.4 LSB at the sine's slope), and a bench that judges each code at its
+       own instant hides it.
+     - serious
+     - All three top plates and all Hi capacitors are released by one CLKB net from one clock inverter,
+       with ``trk`` and ``hpre`` only as enables. The sine bench judges every code at uniformly spaced
+       instants (the clock edges plus the run's mean release delay) less one aperture delay, and prints
+       the largest departure of any release from that grid.
+     - Sine bench ``skew_ps`` (project row ``channel_skew``, at most 20 ps, which is 1.3 mV at 66 mV/ns).
+       Done at tt. The model's skew term comes with the model.
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by, status
+   * - M1
+     - Bridge delays below the kit's clock-to-output.
+     - The d_cosim delay is 0.45 ns at tt, 0.86 ns at ss and 0.22 ns at ff, from the kit's Liberty.
+     - Sine at each corner; flow slack pending with the flow.
+   * - M2
+     - Stage-2 precharge release raced the first trial.
+     - Release on the falling edge of the transfer cycle, cut by a latched copy of PRE.
+     - ``stage_shift`` (open).
+   * - M3
+     - Latch-AND clock gates would leave a disabled comparator evaluating.
+     - ``dlclkp`` gates clocked by CLKB.
+     - Sine bench. Done.
+   * - M4
+     - A bisection with a bracket that misses its threshold reads a false edge.
+     - Every search checks its bracket ends first and fails otherwise.
+     - Tests of the search (``tests/test_search.py``). Done.
+   * - M5
+     - Residue held 50 ns; a T-switch tied to VCM does not cut leakage.
+     - Stacked off devices with a floating middle node.
+     - Switch and muxpath benches at ff (project rows ``residue_droop`` and ``port_droop``). Done.
+   * - M6
+     - Controller power of 0.4 to 0.6 mW was missing from the power figure.
+     - The power row covers VDD, VREF1 and VREF2 of the core; the controller is reported apart.
+     - ``controller_power``, pending with the flow.
+   * - M7
+     - Hi carried one path end where an array carries three.
+     - Two dummy path ends on each Hi, and port 1 reaches its comparator through a replica path.
+     - ``stage_shift`` (open).
+   * - M8
+     - Up and Down overlap, so one array's trial disturbs VREF2 during the other's decision.
+     - 20 pF on VREF2.
+     - dnl bench.
+   * - M9
+     - The accuracy budget mixed referrals.
+     - VIN throughout, except the comparator's own offset, noise and overdrive.
+     - No test needed.
+   * - M10
+     - The stock flow platform carries only the typical Liberty.
+     - The flow script names the slow and fast Liberty files.
+     - Pending with the flow.

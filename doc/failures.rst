@@ -113,6 +113,12 @@ with mismatch off, in the mismatch bench at tt. Three attempts are recorded:
      - Attempt 2 with the stage-2 release clock made a loaded clkinv_4 like CLKB, in the bench only
      - +6.1, so the clock edge is not the cause; not kept
 
-The shift follows the release switch's size and changes sign with it, so it is charge that lands
-differently when the stage-2 top plate is released half a cycle before its first decision than when the
-stage-1 plate and Hi are released together. The row stays pending with its best figure.
+The first mismatch bench built each stage-2 array from bare units and a release cell enabled directly by
+PRE. PRE falls only after the next rising edge, so in that bench the array's top plate closed again for the
+clock-to-output delay and was released a second time, by the slow enable, inside the decision cycle. The
+real stage-2 cell latches its enable to prevent exactly this. The bench now instantiates ``ceres_stage2``
+itself, and the shift at tt with mismatch off fell from +5.0 to +2.5 mV (channel 0, code 0), with -1.4 mV at
+its other end. Attempts 1 to 3 were measured on the earlier bench, so their figures carry that error too.
+The row stays pending at +2.5 mV. The stage-2 step measured in the same run is 9.19 mV at VIN against
+9.375 mV, a 2% gain error from the parasitics of the stage-2 top node, which is four times the plan's
+budget and is the next thing to balance.

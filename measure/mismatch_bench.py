@@ -2,16 +2,17 @@
 
 The circuit is the part of the core that carries the comparator offsets and the stage-dependent shift: the three
 comparators with their clock gates and decision latches, the stage-1 top plates and Hi capacitors with their
-release cells, the port mux, and the Up and Down arrays with their release cells. Bottom plates are driven by the
-bench, because their switches settle fully and carry no mismatch that reaches a threshold."""
+release cells, the port mux, and the Up and Down arrays as the stage-2 cell itself. Stage-1 bottom plates are driven by the
+bench, because their switches settle fully and carry no mismatch that reaches a threshold.
+
+One ngspice process holds the circuit, and with it the mismatch draw, for the whole search. Every run is a
+transient of its own from the operating point; between runs only the sources that change are altered."""
 
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
-
-import numpy as np
 
 from measure import search, waves
 
@@ -24,9 +25,24 @@ UNIT = "sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8"
 STAGE2_GROUPS = (16, 8, 4, 2, 1)
 BRACKET = 12e-3           # about 4 sigma of the offset at VIN
 RESOLUTION = 0.1e-3
+KINDS = ("msb", "lsb0", "lsb31")
 
-# One round of 12 cycles. Each probe starts with a track cycle; an LSB probe takes its array in its third
-# and fourth cycles, so channel 2 shares Up with channel 0 without overlap.
+# SIMULATOR
+# A 1 ns step limit with reltol 1e-4 holds the sampled top plates within about 20 uV of a run with 20 ps steps at
+# reltol 1e-3, in half its iterations. Loosening either one costs more: at reltol 1e-3 and 1 ns they err by up
+# to 0.2 mV.
+STEP = "1n"
+OPTIONS = ".option klu reltol=1e-4"
+SAVED = [f"v(cmp{channel})" for channel in range(3)] + [f"v(top{channel})" for channel in range(3)] + ["v(up)", "v(down)"]
+FAILURE = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|aborted|no such command|non-increasing")
+
+# ROUNDS
+# Two settling cycles, then rounds of 12 cycles. Each probe starts with a track cycle; an LSB probe takes its array
+# in its third and fourth cycles, so channel 2 shares Up with channel 0 without overlap. The first probe of each
+# channel moves with the time since the operating point, by up to 1 mV at the top plate between no settling and
+# two cycles, so each search round is a run of its own from the operating point. Only the bracket ends, which
+# decide with margins of millivolts, share a run of two rounds.
+SETTLE_CYCLES = 2
 ROUND_CYCLES = 12
 PLAN = {
     0: [("msb", 0), ("lsb0", 2), ("lsb31", 6)],
@@ -34,7 +50,6 @@ PLAN = {
     2: [("lsb0", 0), ("msb", 4), ("lsb31", 8)],
 }
 ARRAY = {0: "up", 1: "down", 2: "up"}
-LENGTH = {"msb": 2, "lsb0": 4, "lsb31": 4}
 
 
 def nominal(kind, vref1, vref2):
@@ -42,13 +57,11 @@ def nominal(kind, vref1, vref2):
     return mid + (31 * vref2 / 32 if kind == "lsb31" else 0.0)
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
-
-
 class Wave:
-    """A digital or DC level that changes at given times with a real edge. Changes may be given in any order
-    (shared arrays get theirs from more than one channel); they are sorted when the source is written."""
+    """A digital or DC level that changes at given times with a real edge. A change may name a probe in place of
+    a value; the probe's level is filled in when the source is written, and the corners keep their times whatever
+    the level. Changes may be given in any order (shared arrays get theirs from more than one channel); they are
+    sorted when the source is written."""
 
     def __init__(self, start):
         self.start, self.changes = start, []
@@ -56,7 +69,7 @@ class Wave:
     def set(self, time, value):
         self.changes.append((time, value))
 
-    def line(self, name, node):
+    def corners(self, name):
         points = [(0.0, self.start)]
         for time, value in sorted(self.changes, key=lambda change: change[0]):
             if value == points[-1][1]:
@@ -64,13 +77,19 @@ class Wave:
             if time <= points[-1][0]:
                 raise ValueError(f"{name}: changes at {time:.4e} s overlap")
             points += [(time, points[-1][1]), (time + EDGE, value)]
-        return f"V{name} {node} 0 {pwl(points)}"
+        return points
+
+    def pwl(self, name, levels):
+        """Time and value of each corner, with the levels of the probes."""
+        return " ".join(f"{time:.6e} {levels[value] if isinstance(value, tuple) else value:.6g}"
+                        for time, value in self.corners(name))
 
 
-def schedule(probes, vdd, vref1, vref2, tcq):
-    """Sources for one run. probes[channel] lists (round, kind, level); returns source lines and decision times."""
-    high, rounds = vdd, max(entry[0] for channel in probes.values() for entry in channel) + 1
-    edge = lambda cycle: TCLK / 2 + (cycle + 2) * TCLK      # two settling cycles before the first round
+def schedule(rounds, vdd, vref1, vref2, tcq):
+    """Sources for rounds run back to back; a probe is named (channel, round, kind). Returns the waves by source
+    name and the decision instant of each probe."""
+    high = vdd
+    edge = lambda cycle: TCLK / 2 + (cycle + SETTLE_CYCLES) * TCLK
     waves_ = {}
 
     def wave(name, start):
@@ -83,55 +102,54 @@ def schedule(probes, vdd, vref1, vref2, tcq):
         for group in ("msb", "lsb", "offset"):
             wave(f"bottom_{group}{channel}", nominal("msb", vref1, vref2))
     for array in ("up", "down"):
-        wave(f"pre_{array}", 0), wave(f"moved_{array}", vref2)
+        wave(f"pre_{array}", 0), wave(f"code_{array}", 0)
 
     decisions = {}
-    for channel, entries in probes.items():
-        for round_, kind, level in entries:
-            start = round_ * ROUND_CYCLES + dict((k, c) for k, c in PLAN[channel])[kind]
-            track, release = edge(start), edge(start + 1)
-            for group in ("msb", "lsb", "offset"):
-                wave(f"bottom_{group}{channel}", 0).set(track + tcq, level)
-            wave(f"trk{channel}", 0).set(track + tcq, high)
-            wave(f"hpre{channel}", 0).set(track + tcq, high)
-            wave(f"sel{3 * channel}", 0).set(track + tcq, high)
+    for round_ in range(rounds):
+        for channel, entries in PLAN.items():
+            for kind, offset in entries:
+                probe = (channel, round_, kind)
+                start = round_ * ROUND_CYCLES + offset
+                track, release = edge(start), edge(start + 1)
+                for group in ("msb", "lsb", "offset"):
+                    wave(f"bottom_{group}{channel}", 0).set(track + tcq, probe)
+                wave(f"trk{channel}", 0).set(track + tcq, high)
+                wave(f"hpre{channel}", 0).set(track + tcq, high)
+                wave(f"sel{3 * channel}", 0).set(track + tcq, high)
 
-            # Sampling edge: MSB trial 10, as in the first decision of a sample
-            wave(f"trk{channel}", 0).set(release + tcq, 0)
-            wave(f"hpre{channel}", 0).set(release + tcq, 0)
-            wave(f"cen{channel}", 0).set(release + tcq, high)
-            wave(f"bottom_msb{channel}", 0).set(release + tcq + 0.3e-9, vref1)
-            wave(f"bottom_lsb{channel}", 0).set(release + tcq + 0.3e-9, 0)
-            wave(f"bottom_offset{channel}", 0).set(release + tcq + 0.3e-9, vref1)
-            if kind == "msb":
-                decisions[(channel, round_, kind)] = release + TCLK
-                wave(f"cen{channel}", 0).set(release + TCLK + tcq, 0)
-                continue
+                # Sampling edge: MSB trial 10, as in the first decision of a sample
+                wave(f"trk{channel}", 0).set(release + tcq, 0)
+                wave(f"hpre{channel}", 0).set(release + tcq, 0)
+                wave(f"cen{channel}", 0).set(release + tcq, high)
+                wave(f"bottom_msb{channel}", 0).set(release + tcq + 0.3e-9, vref1)
+                wave(f"bottom_lsb{channel}", 0).set(release + tcq + 0.3e-9, 0)
+                wave(f"bottom_offset{channel}", 0).set(release + tcq + 0.3e-9, vref1)
+                if kind == "msb":
+                    decisions[probe] = release + TCLK
+                    wave(f"cen{channel}", 0).set(release + TCLK + tcq, 0)
+                    continue
 
-            # Transfer cycle, then one LSB decision at stage-2 code 0 or 31
-            array = ARRAY[channel]
-            path = 3 * channel + (1 if array == "up" else 2)
-            transfer, decide = edge(start + 2), edge(start + 3)
-            wave(f"cen{channel}", 0).set(transfer + tcq, 0)
-            wave(f"sel{3 * channel}", 0).set(transfer + tcq, 0)
-            wave(f"sel{path}", 0).set(transfer + tcq, high)
-            wave(f"pre_{array}", 0).set(transfer + tcq, high)
-            wave(f"pre_{array}", 0).set(decide + tcq, 0)
-            wave(f"cen{channel}", 0).set(decide + tcq, high)
-            if kind == "lsb31":
-                wave(f"moved_{array}", vref2).set(decide + tcq + 0.3e-9, 0)
-            finish = decide + TCLK
-            decisions[(channel, round_, kind)] = finish
-            wave(f"cen{channel}", 0).set(finish + tcq, 0)
-            wave(f"sel{path}", 0).set(finish + tcq, 0)
-            wave(f"sel{3 * channel}", 0).set(finish + tcq, high)
-            wave(f"moved_{array}", vref2).set(finish + tcq + 0.3e-9, vref2)
-            wave(f"trk{channel}", 0).set(finish + tcq, high)
-            wave(f"hpre{channel}", 0).set(finish + tcq, high)
-
-    stop = edge(rounds * ROUND_CYCLES) + TCLK
-    lines = [wave_.line(name, name) for name, wave_ in sorted(waves_.items())]
-    return lines, decisions, stop
+                # Transfer cycle, then one LSB decision at stage-2 code 0 or 31
+                array = ARRAY[channel]
+                path = 3 * channel + (1 if array == "up" else 2)
+                transfer, decide = edge(start + 2), edge(start + 3)
+                wave(f"cen{channel}", 0).set(transfer + tcq, 0)
+                wave(f"sel{3 * channel}", 0).set(transfer + tcq, 0)
+                wave(f"sel{path}", 0).set(transfer + tcq, high)
+                wave(f"pre_{array}", 0).set(transfer + tcq, high)
+                wave(f"pre_{array}", 0).set(decide + tcq, 0)
+                wave(f"cen{channel}", 0).set(decide + tcq, high)
+                if kind == "lsb31":
+                    wave(f"code_{array}", 0).set(decide + tcq, high)
+                finish = decide + TCLK
+                decisions[probe] = finish
+                wave(f"cen{channel}", 0).set(finish + tcq, 0)
+                wave(f"sel{path}", 0).set(finish + tcq, 0)
+                wave(f"sel{3 * channel}", 0).set(finish + tcq, high)
+                wave(f"code_{array}", 0).set(finish + tcq, 0)
+                wave(f"trk{channel}", 0).set(finish + tcq, high)
+                wave(f"hpre{channel}", 0).set(finish + tcq, high)
+    return waves_, decisions
 
 
 def circuit():
@@ -157,92 +175,175 @@ def circuit():
             f"XSET{channel} outp{channel} cmpb{channel} 0 0 vdd vdd cmp{channel} sky130_fd_sc_hd__nand2_1",
             f"XRST{channel} outn{channel} cmp{channel} 0 0 vdd vdd cmpb{channel} sky130_fd_sc_hd__nand2_1",
         ]
+    # The arrays are the real cell, so their release keeps the latched enable that holds the top plate open
+    # through the next rising edge.
     for array in ("up", "down"):
-        unit = 0
-        for count in STAGE2_GROUPS:
-            lines += [f"XC{array}_{unit + index} {array} moved_{array} {UNIT}" for index in range(count)]
-            unit += count
-        lines += [f"XC{array}_{unit} {array} ref2 {UNIT}",
-                  f"XR{array} vdd 0 vcm clki pre_{array} {array} ceres_release"]
+        code = " ".join([f"code_{array}"] * len(STAGE2_GROUPS))
+        lines.append(f"XS2{array} vdd 0 ref2 vcm clki pre_{array} {code} {array} ceres_stage2")
     return lines
 
 
-def run(probes, folder, name, corner):
-    vdd, vref1, vref2, tcq = corner
-    sources, decisions, stop = schedule(probes, vdd, vref1, vref2, tcq)
-    saved = ["v(clk)"] + [f"v(cmp{channel})" for channel in range(3)] + [f"v(top{channel})" for channel in range(3)] + [f"v(p{channel})" for channel in range(3)] + ["v(up)", "v(down)", "v(hi0)"]
-    text = "\n".join([
-        f"* ceres-twostep comparator thresholds, {name}",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {KIT_CELLS}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        ".param tclk=6.666667e-9",
-        *circuit(), *sources,
-        f".tran 20p {stop:.6e}",
-        ".control", "save " + " ".join(saved), "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-        "wrdata thresholds.dat " + " ".join(saved), ".endc", ".end", ""])
-    folder = Path(folder)
-    (folder / f"{name}.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    output = (folder / f"{name}.log").read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|aborted", output):
-        raise RuntimeError(f"ngspice failed on {folder / name}.sp")
-    table = waves.read_table(folder / "thresholds.dat")
-    (folder / "thresholds.dat").rename(folder / f"{name}.dat")
+def check(output, command):
+    """Raises on the first error that ngspice printed in answer to a command."""
+    found = FAILURE.search(output)
+    if found:
+        line = output[output.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0]
+        raise RuntimeError(f"ngspice failed on '{command[:60]}': {line.strip()}")
+
+
+class Spice:
+    """An ngspice process in pipe mode. After each command it echoes a mark, and the command returns what ngspice
+    printed up to the mark, or raises on an error in it or on the end of the process."""
+
+    MARK = "@@ceres-mark@@"
+
+    def __init__(self, folder, deck, log):
+        self.log = log
+        self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+
+    def send(self, command):
+        self.process.stdin.write(f"{command}\necho {self.MARK}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                raise RuntimeError(f"ngspice ended with exit {self.process.wait()} during '{command[:60]}'")
+            if line.rstrip("\r\n") == self.MARK:
+                break
+            lines.append(line)
+        output = "".join(lines)
+        self.log.write(output)
+        check(output, command)
+        return output
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if self.process.poll() is None and error is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            if self.process.wait() != 0:
+                raise RuntimeError(f"ngspice quit with exit {self.process.returncode}")
+        elif self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+
+
+def probe_names(count):
+    """(channel, round, kind) of each input, as the searches hand them out: probe by probe over the nine
+    searches, kind by kind and channel by channel within a probe."""
+    return [((index % 9) % 3, index // 9, KINDS[(index % 9) // 3]) for index in range(count)]
+
+
+def gains(levels, found):
+    """Port-1 gain against VIN from the two MSB bracket ends, and the stage-2 step referred to VIN from the
+    port-2 levels at codes 0 and 31, for each channel."""
+    alpha1, step = [], []
+    for channel in range(3):
+        low, high = (channel, 0, "msb"), (channel, 1, "msb")
+        alpha1.append(-(found[high]["top"] - found[low]["top"]) / (levels[high] - levels[low]))
+        drop = found[(channel, 0, "lsb0")]["port2"] - found[(channel, 0, "lsb31")]["port2"]
+        step.append(drop / 31 / alpha1[-1])
+    return alpha1, step
+
+
+def read_probes(table, decisions, vdd):
+    """Decision, top plate and port-2 level of each probe, from a table that must cover them."""
     time = table["time"]
     found = {}
-    for (channel, round_, kind), instant in decisions.items():
-        before = instant - 0.2e-9   # decision latched, next reset not begun
-        found[(channel, round_, kind)] = {
+    for probe, instant in decisions.items():
+        channel = probe[0]
+        before, held = instant - 0.2e-9, instant - TCLK / 2 - 0.1e-9   # decision latched, next reset not begun
+        if not time[0] <= held < before <= time[-1]:
+            raise ValueError(f"the table from {time[0]:.4e} to {time[-1]:.4e} s misses probe {probe}")
+        found[probe] = {
             "cmp": waves.sample(time, table[f"v(cmp{channel})"], before) > vdd / 2,
-            "top": waves.sample(time, table[f"v(top{channel})"], instant - TCLK / 2 - 0.1e-9),
-            "port2": waves.sample(time, table[f"v({ARRAY[channel]})"], instant - TCLK / 2 - 0.1e-9),
+            "top": waves.sample(time, table[f"v(top{channel})"], held),
+            "port2": waves.sample(time, table[f"v({ARRAY[channel]})"], held),
         }
     return found
 
 
+class Bench:
+    def __init__(self, spice, folder, sources, vdd):
+        self.spice, self.folder, self.sources, self.vdd = spice, folder, dict(sources), vdd
+        self.runs = 0
+
+    def run(self, waves_, decisions, levels):
+        """Alters the sources that differ from the last run, runs the transient to the last decision and returns
+        the results of the probes."""
+        for name, wave in sorted(waves_.items()):
+            text = wave.pwl(name, levels)
+            if self.sources[name] != text:
+                self.spice.send(f"alter @v{name}[pwl] = [ {text} ]")
+                self.sources[name] = text
+        self.spice.send(f"tran {STEP} {max(decisions.values()):.6e} 0 {STEP}")
+
+        # ngspice only warns when it cannot write a table, so an old one must not be left to read.
+        table = self.folder / "thresholds.dat"
+        table.unlink(missing_ok=True)
+        self.spice.send("wrdata thresholds.dat " + " ".join(SAVED))
+        self.runs += 1
+        return read_probes(waves.read_table(table), decisions, self.vdd)
+
+
 def main():
-    folder = os.environ["SIGNOFF_DIR"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
     vdd, vref1, vref2 = (float(os.environ[f"SIGNOFF_{name}"]) for name in ("VDD", "VREF1", "VREF2"))
     tcq = 0.86e-9 if vdd < 1.75 else 0.22e-9 if vdd > 1.85 else TCQ
-    kinds = ("msb", "lsb0", "lsb31")
     # Port 1 falls as VIN rises, so the comparator says 0 above its threshold.
     searches = [search.Search(f"{kind}{channel}", nominal(kind, vref1, vref2) - BRACKET, nominal(kind, vref1, vref2) + BRACKET,
-                              RESOLUTION, decide=lambda result: not result["cmp"]) for kind in kinds for channel in range(3)]
+                              RESOLUTION, decide=lambda result: not result["cmp"]) for kind in KINDS for channel in range(3)]
+
+    # Sources for the bracket run, with both ends as two rounds, and for the one-round runs after it
+    schedules = {rounds: schedule(rounds, vdd, vref1, vref2, tcq) for rounds in (1, 2)}
+    waves_, decisions = schedules[2]
+    sources = {name: wave.pwl(name, {probe: nominal(probe[2], vref1, vref2) for probe in decisions})
+               for name, wave in waves_.items()}
+    (folder / "thresholds.sp").write_text("\n".join([
+        "* ceres-twostep comparator thresholds",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {KIT_CELLS}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        ".param tclk=6.666667e-9",
+        OPTIONS,
+        *circuit(),
+        *(f"V{name} {name} 0 pwl({text})" for name, text in sorted(sources.items())),
+        ".end", ""]))
     records = []
 
-    def simulate(levels):
-        # Inputs arrive probe by probe over the nine searches; each run takes one or two probes of each.
-        probes = {channel: [] for channel in range(3)}
-        for index, level in enumerate(levels):
-            kind, channel = kinds[(index % 9) // 3], (index % 9) % 3
-            probes[channel].append((index // 9, kind, level))
-        found = run(probes, folder, f"round{len(records)}", (vdd, vref1, vref2, tcq))
-        records.append((levels, found))
-        return [found[(((index % 9) % 3), index // 9, kinds[(index % 9) // 3])] for index in range(len(levels))]
+    with open(folder / "thresholds.log", "w") as log, Spice(folder, "thresholds.sp", log) as spice:
+        for command in ("set wr_singlescale", "set wr_vecnames", "option numdgt=9", "save " + " ".join(SAVED)):
+            spice.send(command)
+        bench = Bench(spice, folder, sources, vdd)
 
-    thresholds = search.run_all(searches, simulate)
+        def simulate(inputs):
+            # Inputs arrive probe by probe over the nine searches; each run takes one or two probes of each.
+            rounds = len(inputs) // len(searches)
+            if rounds not in schedules or rounds * len(searches) != len(inputs):
+                raise ValueError(f"{len(inputs)} inputs for {len(searches)} searches")
+            probes = probe_names(len(inputs))
+            levels = dict(zip(probes, inputs))
+            found = bench.run(*schedules[rounds], levels)
+            records.append((levels, found))
+            return [found[probe] for probe in probes]
 
-    # Gains from the bracket run: port 1 against VIN, and the array step at port 2
-    levels, found = records[0]
-    alpha1, step = [], []
-    for channel in range(3):
-        low, high = found[(channel, 0, "msb")], found[(channel, 1, "msb")]
-        span = levels[channel + 9] - levels[channel]
-        alpha1.append(-(high["top"] - low["top"]) / span)
-        drop = found[(channel, 0, "lsb0")]["port2"] - found[(channel, 0, "lsb31")]["port2"]
-        step.append(drop / 31 / alpha1[-1])
+        thresholds = search.run_all(searches, simulate)
 
+    alpha1, step = gains(*records[0])
     for channel in range(3):
         print(f"channel {channel}: alpha1 {alpha1[channel]:.4f}, stage-2 step {step[channel] * 1e3:.4f} mV at VIN, thresholds "
-              + " ".join(f"{kind} {thresholds[f'{kind}{channel}'] * 1e3:.3f}" for kind in kinds) + " mV")
+              + " ".join(f"{kind} {thresholds[f'{kind}{channel}'] * 1e3:.3f}" for kind in KINDS) + " mV")
     print(f"offset_mv = {alpha1[0] * (thresholds['msb0'] - nominal('msb', vref1, vref2)) * 1e3:.4f}")
     for channel in range(3):
         msb = thresholds[f"msb{channel}"]
         print(f"stage_shift_mv = {(thresholds[f'lsb0{channel}'] - msb) * 1e3:.4f}")
         print(f"stage_shift_mv = {(thresholds[f'lsb31{channel}'] - 31 * step[channel] - msb) * 1e3:.4f}")
-    print(f"runs = {len(records)}")
+    print(f"runs = {bench.runs}")
 
 
 if __name__ == "__main__":

@@ -35,8 +35,8 @@ Serious findings
      - serious
      - One release cell (``ceres_release``) for the stage-1 top plate, Hi and the stage-2 top plate, with
        the same driver and a half-width dummy. The switch bench prints the three cells' resistances.
-     - ``sine_tt`` met; mismatch bench with mismatch off (``--samples 0``). Done. The stage-2 release
-       still lands differently from the stage-1 release, which shows as the stage shift (open, below).
+     - ``sine_tt`` met; mismatch bench with mismatch off (``--samples 0``). Done. The LSB-phase threshold
+       still differs from the MSB-phase one by more than 2 mV (``stage_shift``, open).
    * - R3
      - With VCM at 0.9 V the last LSB decisions ran at 0.61 to 0.66 V with no overdrive at ss.
      - serious

@@ -122,3 +122,13 @@ its other end. Attempts 1 to 3 were measured on the earlier bench, so their figu
 The row stays pending at +2.5 mV. The stage-2 step measured in the same run is 9.19 mV at VIN against
 9.375 mV, a 2% gain error from the parasitics of the stage-2 top node, which is four times the plan's
 budget and is the next thing to balance.
+
+Mismatch bracket too narrow
+---------------------------
+
+The threshold searches started from a bracket of 12 mV each side of the nominal threshold at VIN, taken as
+4 sigma of the offset. That forgot the port-1 gain of about 1/3, which turns a comparator offset of a few
+millivolts into three times as much at VIN, and the systematic shift of 3 to 8 mV. In the first CI run 60 of
+the 90 mismatch draws had a threshold outside its bracket, and the bench stopped on the bracket check as it
+should. The bracket is now 48 mV each side, 4 sigma at VIN of an offset at the specification's 4 mV limit,
+at the cost of two more bisection rounds.

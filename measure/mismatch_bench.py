@@ -23,16 +23,18 @@ EDGE = 100e-12
 TCQ = 0.45e-9
 UNIT = "sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8"
 STAGE2_GROUPS = (16, 8, 4, 2, 1)
-BRACKET = 12e-3           # about 4 sigma of the offset at VIN
+BRACKET = 48e-3           # 4 sigma at VIN of a 4 mV comparator offset behind a port-1 gain of about 1/3
 RESOLUTION = 0.1e-3
 KINDS = ("msb", "lsb0", "lsb31")
 
 # SIMULATOR
-# A 1 ns step limit with reltol 1e-4 holds the sampled top plates within about 20 uV of a run with 20 ps steps at
-# reltol 1e-3, in half its iterations. Loosening either one costs more: at reltol 1e-3 and 1 ns they err by up
-# to 0.2 mV.
+# The thresholds rest on the charge that each release leaves on a floating plate. A truncation-error tolerance of
+# trtol 0.4 in place of 7 puts short steps on the releases and decisions and lets the step grow to 1 ns between
+# them. Every threshold then lies within one bisection step of runs with 10 ps steps or reltol 1e-5, which agree;
+# runs with 20 ps steps miss by one step as well and take 1.6 times as long. reltol 1e-4 at the default trtol
+# missed by two.
 STEP = "1n"
-OPTIONS = ".option klu reltol=1e-4"
+OPTIONS = ".option klu trtol=0.4"
 SAVED = [f"v(cmp{channel})" for channel in range(3)] + [f"v(top{channel})" for channel in range(3)] + ["v(up)", "v(down)"]
 FAILURE = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|aborted|no such command|non-increasing")
 

@@ -132,3 +132,12 @@ millivolts into three times as much at VIN, and the systematic shift of 3 to 8 m
 the 90 mismatch draws had a threshold outside its bracket, and the bench stopped on the bracket check as it
 should. The bracket is now 48 mV each side, 4 sigma at VIN of an offset at the specification's 4 mV limit,
 at the cost of two more bisection rounds.
+
+First Down sample high at ff
+----------------------------
+
+At ff the first sample converted on the Down array after reset comes out about 2 LSB high, in the sine
+(sample 1, 2 LSB against the ideal quantizer) and in the dnl staircase, where the 63/64 search of that pair
+found both ends of its 1.5 LSB bracket above the transition and stopped. The cause is not found yet. The
+dnl bracket is now 3 LSB each side, so the bench measures that pair instead of stopping, and the sine row
+at ff stays pending.

@@ -8,7 +8,7 @@ from measure import dnl, search, staircase
 PAIRS = 6            # sample k runs on channel k mod 3 and array k mod 2
 TRANSITIONS = (63, 64, 65)   # first code above each transition
 RESOLUTION_LSB = 0.05
-BRACKET_LSB = 1.5
+BRACKET_LSB = 3.0      # holds the first use of each array at ff, which sits about 2 LSB high
 
 
 def transition_level(code, vref1):

@@ -55,8 +55,8 @@ The figures below are from one `signoff run signoff/ceres.toml` (CI) unless the 
 | offset_sigma | at most 4 mV sigma | 2.78 mV, sigma of 2 draws | tt | schematic | `signoff sim ... mismatch --corner tt --samples 2` | not yet judged on 30 draws at three corners (see below) |
 | decision_time | at most 1.5 ns | 1.157 ns | ss, 85 C (and -40 C) | schematic | CI | met |
 | input_noise (stretch) | at most 0.8 mV | 0.297 mV, an estimate from .noise | ff | schematic | CI | met |
-| dnl_63 | within 0.5 LSB | DNL63 | tt, ss, ff | schematic | CI | DNL63_STATUS |
-| dnl_64 | within 0.5 LSB | DNL64 | tt, ss, ff | schematic | CI | DNL64_STATUS |
+| dnl_63 | within 0.5 LSB | 0.75 LSB at tt, 0.56 LSB at ss, on the pairs of the first three samples after reset; -0.19 to -0.05 LSB on the later pairs | tt, ss (ff: DNL_FF) | schematic | CI, and `signoff sim ... dnl --corner ff` | pending |
+| dnl_64 | within 0.5 LSB | 0.52 LSB at tt and ss (channel 2, Down) | tt, ss (ff: DNL_FF) | schematic | CI, and `signoff sim ... dnl --corner ff` | pending |
 | sndr | at least 40 dB | none | | model | | pending: the model is not built yet |
 | sndr_raw (stretch) | at least 38 dB | none | | model | | not built yet, with the model |
 | agreement | at most 1 LSB | none | | model and schematic | | pending: the model is not built yet |
@@ -75,6 +75,14 @@ Rows of the project's own, in `signoff/ceres.toml`:
 | residue_droop | at most 0.5 mV | 0.016 mV | ff | schematic | CI | met |
 | port_droop | at most 0.5 mV | 0.006 mV | ff | schematic | CI | met |
 | port_settling | at most 2.3 ns | 1.59 ns | ss | schematic | CI | met |
+
+The last whole CI run (commit bda3a8d) did not reach SIGNOFF OPEN. In that run 60 of the 90 mismatch draws
+stopped on their bracket check, the muxpath droop of 0.006 mV was refused as a figure that seemed to lack
+its unit's prefix (the bench now lists it as printed), because the threshold searches started from 12 mV each side at VIN, and
+the dnl bench at ff stopped on its bracket check for the first use of the Down array. So offset_sigma,
+stage_shift and the dnl rows were not judged over their corners and draws there. Both brackets were
+widened afterwards (48 mV at VIN, 3 LSB), and the whole of CI has not been run since. The mismatch figures
+above come from `signoff sim` runs of the widened bench.
 
 ![Codes of the tt sine against the ideal quantizer](doc/sine_tt.png)
 
@@ -120,7 +128,9 @@ alone is somewhat faster.
 | muxpath | 48 to 60 s | 3 | 3 min |
 
 The whole of CI takes about 450 CPU minutes, so it cannot finish in less than an hour on eight cores. The
-dnl runs are the long pole, because signoff starts them after the 90 mismatch runs. CI_WALL
+dnl runs are the long pole, because signoff starts them after the 90 mismatch runs. The last CI run took 78
+min of wall time (its sign-off stage 4469 s), with 60 of its mismatch runs stopping early on the narrow bracket,
+so a run of the present benches will take longer.
 
 This replaces the plan's CPU budget. The first cut misses the targets set for it: a whole-circuit run takes
 17 min against 10 (the comparator decisions need 20 ps steps), a

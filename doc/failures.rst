@@ -138,6 +138,8 @@ First Down sample high at ff
 
 At ff the first sample converted on the Down array after reset comes out about 2 LSB high, in the sine
 (sample 1, 2 LSB against the ideal quantizer) and in the dnl staircase, where the 63/64 search of that pair
-found both ends of its 1.5 LSB bracket above the transition and stopped. The cause is not found yet. The
+found both ends of its 1.5 LSB bracket above the transition and stopped. The dnl staircase shows a milder form at tt
+and ss: the first three samples after reset find T(62/63) about 1 LSB lower than the later samples do,
+which gives code 63 a DNL of 0.75 LSB at tt and 0.56 LSB at ss. The cause is not found yet. The
 dnl bracket is now 3 LSB each side, so the bench measures that pair instead of stopping, and the sine row
 at ff stays pending.

@@ -55,8 +55,8 @@ The figures below are from one `signoff run signoff/ceres.toml` (CI) unless the 
 | offset_sigma | at most 4 mV sigma | 2.78 mV, sigma of 2 draws | tt | schematic | `signoff sim ... mismatch --corner tt --samples 2` | not yet judged on 30 draws at three corners (see below) |
 | decision_time | at most 1.5 ns | 1.157 ns | ss, 85 C (and -40 C) | schematic | CI | met |
 | input_noise (stretch) | at most 0.8 mV | 0.297 mV, an estimate from .noise | ff | schematic | CI | met |
-| dnl_63 | within 0.5 LSB | 0.75 LSB at tt, 0.56 LSB at ss, on the pairs of the first three samples after reset; -0.19 to -0.05 LSB on the later pairs | tt, ss (ff: DNL_FF) | schematic | CI, and `signoff sim ... dnl --corner ff` | pending |
-| dnl_64 | within 0.5 LSB | 0.52 LSB at tt and ss (channel 2, Down) | tt, ss (ff: DNL_FF) | schematic | CI, and `signoff sim ... dnl --corner ff` | pending |
+| dnl_63 | within 0.5 LSB | 1.73 LSB at ff (0.89 to 1.73 on all pairs); 0.75 LSB at tt, 0.56 LSB at ss, on the pairs of the first three samples after reset; -0.19 to -0.05 LSB on the later pairs | tt, ss and ff | schematic | CI, and `signoff sim ... dnl --corner ff` | pending |
+| dnl_64 | within 0.5 LSB | -0.70 LSB at ff; 0.52 LSB at tt and ss (channel 2, Down) | tt, ss and ff | schematic | CI, and `signoff sim ... dnl --corner ff` | pending |
 | sndr | at least 40 dB | none | | model | | pending: the model is not built yet |
 | sndr_raw (stretch) | at least 38 dB | none | | model | | not built yet, with the model |
 | agreement | at most 1 LSB | none | | model and schematic | | pending: the model is not built yet |

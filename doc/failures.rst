@@ -78,8 +78,10 @@ The sine measurement first took the tracked voltage from the bottom plate alone.
 its top side, because the top-plate release switch is in the tracking loop and the top plate moves from
 VCM by about R times C times dVIN/dt. Fitted to the codes, the sampled input lagged the source by 0.72 ns
 more than the measured aperture delay, which showed as errors of up to 5 LSB at the fast slopes. The
-measurement now takes the held charge as the bottom-plate voltage less the top plate's departure from
-VCM at the release instant.
+measurement now takes the held input as the bottom-plate voltage less the top plate's departure from
+VCM at the release instant, divided by the top node's gain. That gain is fitted in the same run from the
+first trial's bottom-plate steps, because the comparator-input capacitors and path junctions make the top
+node about three times the array.
 
 Stage-2 arrays not precharged after reset
 -----------------------------------------

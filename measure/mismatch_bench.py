@@ -17,10 +17,13 @@ import os
 import sys
 from pathlib import Path
 
+import dataclasses
+
 import numpy as np
 
 from measure import search, session, waves
 from measure.converter import TCLK, edge
+from model import parameters, run
 
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLIES = ROOT / "benches" / "ceres_supplies.inc"
@@ -41,6 +44,7 @@ OVERLAP = 3e-3           # decisions that cross by up to this much end a search 
 STEPS = 2                # moves of a bracket whose end decides the wrong way, by its width each
 REGENERATION = 50e-12    # latch time constant that turns a decision time into a strength
 KINDS = ("msb", "lsb0", "lsb31")
+UNIT_FF = {"tt": 7.6, "ss": 9.3, "ff": 6.1}     # one MIM unit at the process corner, for kT/C
 
 # SIMULATOR
 # KLU and a largest step of 50 ps, as in the converter bench. With 200 ps the step grew too long during the slow
@@ -289,16 +293,14 @@ class Channel:
         return float((np.mean(levels["A"]) - np.mean(levels["B"])) / 31)
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd, vref1, vref2 = (float(os.environ[f"SIGNOFF_{name}"]) for name in ("VDD", "VREF1", "VREF2"))
-    seed = os.environ.get("SIGNOFF_SEED", "")
-    channel = int(seed) % 3 if seed else 0     # no seed: the run without mismatch
+def measure(folder, channel, vdd, vref1, vref2, header, netlist):
+    """Runs the searches of one comparator to their ends and returns its Channel."""
+    folder = Path(folder)
     tcq = 0.86e-9 if vdd < 1.75 else 0.22e-9 if vdd > 1.85 else 0.45e-9
     idle = nominal("msb", vref1, vref2)
     item = Channel(channel, vref1, vref2)
     sources = {name: wave.pwl(name) for name, wave in schedule(MOST, channel, vdd, tcq).items()}
-    (folder / "thresholds.sp").write_text(deck(sources, idle, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    (folder / "thresholds.sp").write_text(deck(sources, idle, header, netlist))
     tran = f"tran {TRAN_STEP} {sample_edge(MOST + 1):.6e} 0 {TRAN_MAX}"
 
     # At the start of each track cycle the conversion before it has just been decided.
@@ -317,6 +319,16 @@ def main():
                 spice.send(f"alter vsig dc = {level:.7f}")
                 last = level
             sample += 1
+    item.conversions = sample
+    return item
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd, vref1, vref2 = (float(os.environ[f"SIGNOFF_{name}"]) for name in ("VDD", "VREF1", "VREF2"))
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    channel = int(seed) % 3 if seed else 0     # no seed: the run without mismatch
+    item = measure(folder, channel, vdd, vref1, vref2, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
 
     alpha1 = item.port_gain()
     differences = {kind: item.difference_at(kind) for kind in KINDS}
@@ -330,7 +342,21 @@ def main():
     print(f"offset_mv = {differences['msb'] * 1e3:.4f}")
     print(f"stage_shift_mv = {(differences['lsb0'] - differences['msb']) / alpha1 * 1e3:.4f}")
     print(f"stage_shift_mv = {(differences['lsb31'] - differences['msb']) / alpha1 * 1e3:.4f}")
-    print(f"conversions = {sample}")
+    print(f"conversions = {item.conversions}")
+
+    # MODEL AT THIS DRAW
+    # The measured comparator and both arrays are this draw's. The other two comparators and every unit
+    # capacitor are drawn by the model from the same seed.
+    stage2 = {array: (item.stage2_step(array) / alpha1 / (vref1 / 128) - 1) * 100 for array in ("up", "down")}
+    params = parameters.load().with_measured(channel=channel,
+                                             thresholds_mv={kind: value * 1e3 for kind, value in differences.items()},
+                                             port_gain=alpha1, stage2_gain_pct=stage2)
+    params = dataclasses.replace(params, vref1_v=vref1, vref2_v=vref2, temperature_c=float(os.environ["SIGNOFF_TEMP"]),
+                                 unit_ff=UNIT_FF[os.environ["SIGNOFF_PROCESS"]])
+    figures = run.sndr(params, int(seed) if seed else 0)
+    print(f"sndr_db = {figures['sndr_db']:.3f}")
+    print(f"sndr_raw_db = {figures['sndr_raw_db']:.3f}")
+
 
 if __name__ == "__main__":
     sys.exit(main())

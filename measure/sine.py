@@ -132,6 +132,9 @@ def judge(table, vdd, vref1, samples):
         "vref1_excursion_mv": float(np.max(np.abs(reference - vref1))) * 1e3,
         "codes": codes,
         "ideal": ideal.tolist(),
+        "channels": channels,
+        "instants": instants.tolist(),
+        "releases": releases.tolist(),
     }
 
 
@@ -141,6 +144,8 @@ def main():
     figures = judge(waves.read_table(os.path.join(folder, "sine.dat")), vdd, vref1, samples=48)
     print("codes " + " ".join(map(str, figures.pop("codes"))))
     print("ideal " + " ".join(map(str, figures.pop("ideal"))))
+    for name in ("channels", "instants", "releases"):
+        figures.pop(name)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -52,8 +52,8 @@ module ceres_control (
 
   // CHANNELS
   logic [2:0] armed;
-  logic [6:0] result;
-  logic       result_valid;
+  logic [6:0] result, code;
+  logic       result_valid, load;
 
   always_ff @(posedge clk or negedge rst_sync)
     if (!rst_sync) begin
@@ -68,14 +68,11 @@ module ceres_control (
       pre          <= 2'b00;    // the precharge window opens only on a rising PRE
       d2u          <= 5'd0;
       d2d          <= 5'd0;
-      result       <= 7'd0;
       result_valid <= 1'b0;
-      dout         <= 7'd0;
       dvalid       <= 1'b0;
     end else begin
       cycle        <= cycle_next;
-      result_valid <= 1'b0;
-      dout         <= result_valid ? result : dout;
+      result_valid <= load;
       dvalid       <= result_valid;
 
       for (int c = 0; c < 3; c++) begin
@@ -119,13 +116,35 @@ module ceres_control (
               pre[0] <= 1'b0;
               d2u    <= trial(d2u, step_next[c], cmp[c]);
             end
-          end else if (step_next[c] == 4'd8 && armed[c]) begin
-            result       <= {msb[c], lsb[c], (array ? d2d[4:1] : d2u[4:1]), !cmp[c]};
-            result_valid <= 1'b1;
           end
         end
       end
     end
+
+  // RESULT AND OUTPUT REGISTER
+  // Each loads once a sample, so both run on gated clocks: the result when a channel finishes, DOUT a clock later.
+  logic result_clk, dout_clk;
+
+  always_comb begin
+    load = 1'b0;
+    code = 7'd0;
+    for (int c = 0; c < 3; c++)
+      if (armed[c] && step_next[c] == 4'd8) begin
+        load = 1'b1;
+        code = {msb[c], lsb[c], (array_next[c] ? d2d[4:1] : d2u[4:1]), !cmp[c]};
+      end
+  end
+
+  ceres_clock_gate result_gate (.clk, .enable(load), .gated(result_clk));
+  ceres_clock_gate dout_gate (.clk, .enable(result_valid), .gated(dout_clk));
+
+  always_ff @(posedge result_clk or negedge rst_sync)
+    if (!rst_sync) result <= 7'd0;
+    else           result <= code;
+
+  always_ff @(posedge dout_clk or negedge rst_sync)
+    if (!rst_sync) dout <= 7'd0;
+    else           dout <= result;
 
   // One LSB step: keep or drop the unit tried last cycle, then try the next one.
   function automatic logic [4:0] trial(input logic [4:0] state, input logic [3:0] step, input logic decision);

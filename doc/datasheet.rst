@@ -1,0 +1,241 @@
+ceres-twostep datasheet
+=======================
+
+ceres-twostep is a 7-bit, 50 MS/s two-step SAR ADC IP on SKY130 (sky130A, 1.8 V devices,
+``sky130_fd_sc_hd`` cells) for the baseband of a low-power radio receiver. Three stage-1 channels take two
+MSBs each and keep their residue on their own top plate. Two 5-bit stage-2 arrays, Up and Down, alternate
+between samples and are switched onto the free port of the comparator that took the sample's MSBs. One
+comparator therefore decides all seven bits of a sample, and no amplifier stands between the stages.
+
+Every figure below names its source: the transistors with the comparator and port mux extracted
+("extracted"), the schematic, or the behavioural model in ``model/``. Unless a row says otherwise, the run
+is the clean-clone CI run recorded in the README.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 60
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.71 to 1.89 V, 1.8 V typical
+   * - VIN
+     - analog in
+     - single-ended input, 0.3 to 1.5 V full scale, from a source of 100 ohm or less
+   * - VREF1
+     - analog in
+     - 1.2 V, stage-1 full scale; the comparator common mode VCM is taken from it inside the core
+   * - VREF2
+     - analog in
+     - 0.3 V, stage-2 span
+   * - CLK
+     - in
+     - 150 MHz, 50 % duty
+   * - RST_N
+     - in
+     - asynchronous reset, active low, released through a two-stage synchroniser
+   * - DOUT[6:0]
+     - out
+     - straight binary code, held for three clocks
+   * - DVALID
+     - out
+     - high for the one clock in which a new code appears
+
+Timing
+------
+
+Sample k is taken on the rising CLK edge n = 3k by channel k mod 3, and its LSBs use array k mod 2. The top
+plate of the channel opens on that edge, which is the sampling instant; the held input lags the source by
+the aperture delay (0.40 to 0.56 ns over the corners, extracted). The code of sample k appears with DVALID
+on edge n + 9, so a code comes every three clocks with a latency of nine.
+
+After RST_N rises, the first sample is taken on the third rising CLK edge and its code comes out with DVALID
+on the twelfth. Every comparator runs its evaluation pattern from the first clock after reset, so the first
+code is as accurate as every later one, and DVALID marks only codes of whole conversions. The logic bench
+checks this at every edge against the schedule reference ``model/schedule.py``, and the Icarus reset test
+checks it for five releases.
+
+.. image:: datasheet_timing.png
+
+The diagram is drawn from the schedule reference for an input at code 77 on channel 0 (comparator 0, Up
+array). Sample 0 is taken at edge 4 and its code leaves at edge 13.
+
+Performance
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 30 12 16
+
+   * - Figure
+     - Limit
+     - Result (tt / ss / ff)
+     - Source
+     - Run
+   * - Worst code error, 48-sample sine at 17/48 fs, -0.1 dBFS
+     - 1 LSB
+     - 1 / 1 / 1 LSB
+     - extracted
+     - CI, sine bench
+   * - Power from VDD, VREF1 and VREF2 at 50 MS/s
+     - 0.8 mW
+     - POWER_CORE mW at tt
+     - extracted
+     - CI, sine bench
+   * - Controller power at 150 MHz
+     - reported
+     - POWER_CONTROL mW at tt
+     - routed netlist, OpenSTA
+     - CI, flow bench
+   * - SNDR near fs/3 after offset subtraction, worst of 30 draws
+     - 40 dB
+     - SNDR_TT / SNDR_SS / SNDR_FF dB
+     - model at each draw's extracted comparator
+     - CI, mismatch bench
+   * - SNDR with no offset subtraction, worst of 30 draws (stretch)
+     - 38 dB
+     - RAW_TT / RAW_SS / RAW_FF dB
+     - model
+     - CI, mismatch bench
+   * - Model against transistors, same sine
+     - 1 LSB
+     - 1 / 1 / 1 LSB
+     - model and extracted
+     - CI, agreement bench
+   * - DNL of code 63, worst of six channel and array pairs
+     - 0.5 LSB
+     - DNL63
+     - extracted
+     - CI, dnl bench
+   * - DNL of code 64
+     - 0.5 LSB
+     - DNL64
+     - extracted
+     - CI, dnl bench
+   * - Comparator offset sigma, 30 draws
+     - 4 mV
+     - OFFSET mV (unmet)
+     - extracted
+     - CI, mismatch bench
+   * - Stage-dependent threshold, worst of 30 draws
+     - 2 mV
+     - SHIFT mV (unmet)
+     - extracted
+     - CI, mismatch bench
+   * - Decision time at 5 mV, ss, 1.71 V
+     - 1.5 ns
+     - DECISION ns (85 C)
+     - extracted
+     - CI, decision bench
+   * - Comparator input noise, .noise estimate (stretch)
+     - 0.8 mV
+     - NOISE mV
+     - extracted
+     - CI, noise bench
+
+The offset sigma and the stage-dependent threshold are not met; the README and the failure notes give
+their figures and the attempts made. The per-channel offsets are removed by the offset subtraction below,
+which is why the SNDR row is met while the raw SNDR is not.
+
+Transfer curve and DNL
+----------------------
+
+.. image:: datasheet_dnl.png
+
+The model's DNL (tt parameters, channel 1 with the Down array) shows the steps at the MSB transitions that
+the stage-2 gain sets: the trim on each stage-1 top plate makes the stage-2 step about 0.7 % long at tt, so
+codes 31, 63 and 95 are narrowed by about 0.23 LSB in the model. The transistor figures of the dnl bench
+(the worst of six pairs at each corner) read code 63 wide instead, by 0.16 to 0.41 LSB. The code-31 decision
+of the real schedule sits lower than the mismatch bench's five-clock conversion finds, and the model takes
+its thresholds from the latter. This difference stays in the pending list as the mismatch bench's fidelity.
+
+Spectrum
+--------
+
+.. image:: datasheet_spectrum.png
+
+The spectrum is the model's, over 4096 points of a -0.1 dBFS sine 4 bins below fs/3, with one draw of the
+nominal parameters and the offsets subtracted. The 4096-point record does not hold a whole period of three
+channels, so the tone sits 4 bins away from fs/3 to keep the offset tone out of the signal bin. Beside it are
+the 48 codes of the transistor sine at tt and the model's codes for the same samples.
+
+Offset subtraction
+------------------
+
+Each channel's comparator has its own offset, 4.2 mV sigma at its input, and that appears as a tone at fs/3
+and its image. The host removes it with a shorted-input record: each channel converts 32 DC levels spread
+over one LSB around mid-scale, the same levels for all channels, and each channel's mean code less the
+three-channel mean is subtracted from that channel's codes in fractional LSB. The model records 16 passes of
+the 32 levels so that comparator noise leaves under 0.05 LSB on each mean.
+
+Power
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Power at tt, 150 MHz clock, 50 MS/s
+     - Source
+   * - Core (comparators, arrays, drivers, clock gates) from VDD, VREF1 and VREF2
+     - POWER_CORE mW
+     - extracted, sine bench
+   * - Controller
+     - POWER_CONTROL mW
+     - routed netlist, flow bench
+   * - Sum
+     - POWER_SUM mW
+     -
+
+The controller's output register and result register are clock-gated, so they clock once per sample.
+
+Figure of merit
+---------------
+
+The source paper, "A pipelining method for the design of a high-speed, low-power SAR ADC" (section 6,
+pre-layout simulation), reports a 7-bit, 83.3 MS/s converter in 180 nm CMOS at 4.56 mW and 1.2 V with an
+SNDR of 37.8 dB at a 27.4 MHz input, and a figure of merit of 433 fJ per conversion step, defined there as
+P / (2 fs 2^ENOB). On the same definition, with the summed power above and the worst SNDR of the model
+after offset subtraction (SNDR_WORST dB, ENOB ENOB_WORST), ceres-twostep reaches FOM_OURS fJ per conversion step. The
+bases differ: our SNDR comes from the model at the extracted comparator's draws and near fs/3, and our power
+from the transistors and the routed controller, in another process.
+
+Drawn blocks
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Layout
+   * - Comparator (one of three)
+     - 183 um2
+     - `comparator <ceres_comparator_layout.png>`_
+   * - Port mux (nine paths and their drivers)
+     - 1162 um2
+     - `port mux <ceres_port_mux_layout.png>`_
+
+Both pass DRC (KLayout deck and Magic's full rules) and LVS, and their extracted netlists (capacitance only)
+are simulated in every whole-circuit and mismatch run. The stage-1 and stage-2 arrays are schematics with
+estimated wire loads.
+
+Application notes
+-----------------
+
+- Reference decoupling: VREF1 and VREF2 each need a 100 nF board capacitor behind at most 10 ohm, and a
+  package of about 1 nH and 0.5 ohm to the pin. On chip, VREF1 carries 31 pF plus 69 pF behind about 5 ohm,
+  which damps the bond-wire resonance within one bit cycle, and VCM branches from the VREF1 pin with its own
+  20 pF. VREF2 carries 20 pF. With these, the largest VREF1 excursion at a decision instant was 0.24 mV at tt.
+- Input drive: VIN is sampled by the stage-1 bottom plates through low-Vt transmission gates. The benches
+  drive it from 100 ohm; a source of higher impedance adds tracking lag that varies with the input and is not
+  covered. The aperture delay is constant at a corner and does not need correction for a single channel.
+- Clock: CLK edges of 100 ps were simulated. Every top plate, Hi and stage-2 array opens on the same inverted
+  clock edge, so the channels' sampling instants stay within 6 ps of uniform spacing.
+- Reset: hold RST_N low for at least one clock. Codes before the twelfth edge after its release carry no
+  DVALID.

@@ -5,9 +5,18 @@ RTL    := rtl/ceres_control.sv rtl/ceres_clock_gate.sv rtl/ceres_control_ng.sv
 DRAWN  := ceres_comparator ceres_port_mux
 GDS    := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all cosim layout pictures sim test unit signoff crossings clean
+.PHONY: all cosim layout pictures datasheet sim test unit signoff crossings clean
 
 all: cosim layout
+
+# PYTHON PACKAGES
+PACKAGES := build/python.stamp
+
+$(PACKAGES):
+	@mkdir -p build
+	$(PYTHON) -c "import numpy, scipy, pytest, matplotlib" 2>/dev/null || \
+		$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check numpy scipy pytest matplotlib
+	touch $@
 
 # CONTROL LIBRARY FOR D_COSIM
 # vlnggen names its library after the first argument ending in .v, so with .sv sources it writes '.so'.
@@ -30,18 +39,22 @@ build/layout/%.gds: layout/%.py
 layout: $(GDS)
 
 # Regenerates the committed layout pictures in doc/.
-pictures: $(GDS)
+pictures: $(PACKAGES) $(GDS)
 	for cell in $(DRAWN); do $(LAYOUT_PYTHON) layout/plot_layout.py $$cell build/layout/$$cell.gds doc/$${cell}_layout.png; done
 
 # MAIN JOB
-sim: $(COSIM) $(GDS)
+sim: $(PACKAGES) $(COSIM) $(GDS)
 	signoff sim signoff/ceres.toml sine --corner tt
 
+# Redraws the datasheet's plots from the model and from the last `make test` (build/signoff/ceres).
+datasheet: $(PACKAGES)
+	$(PYTHON) doc/plot_datasheet.py build/signoff/ceres
+
 # TESTS
-unit:
+unit: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(COSIM) $(GDS)
+signoff: $(PACKAGES) $(COSIM) $(GDS)
 	@status=0; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config || status=1; \

@@ -84,22 +84,22 @@ Performance
      - CI, sine bench
    * - Power from VDD, VREF1 and VREF2 at 50 MS/s
      - 0.8 mW
-     - POWER_CORE mW at tt
+     - 0.381 mW at tt
      - extracted
      - CI, sine bench
    * - Controller power at 150 MHz
      - reported
-     - POWER_CONTROL mW at tt
+     - 1.262 mW at tt
      - routed netlist, OpenSTA
      - CI, flow bench
    * - SNDR near fs/3 after offset subtraction, worst of 30 draws
      - 40 dB
-     - SNDR_TT / SNDR_SS / SNDR_FF dB
+     - 40.62 / 40.31 / 40.47 dB
      - model at each draw's extracted comparator
      - CI, mismatch bench
    * - SNDR with no offset subtraction, worst of 30 draws (stretch)
      - 38 dB
-     - RAW_TT / RAW_SS / RAW_FF dB
+     - 30.84 / 31.26 / 30.19 dB (unmet)
      - model
      - CI, mismatch bench
    * - Model against transistors, same sine
@@ -109,32 +109,32 @@ Performance
      - CI, agreement bench
    * - DNL of code 63, worst of six channel and array pairs
      - 0.5 LSB
-     - DNL63
+     - 0.16 / -0.16 / 0.41 LSB
      - extracted
      - CI, dnl bench
    * - DNL of code 64
      - 0.5 LSB
-     - DNL64
+     - -0.06 to 0.06 / 0.19 / -0.25 LSB
      - extracted
      - CI, dnl bench
    * - Comparator offset sigma, 30 draws
      - 4 mV
-     - OFFSET mV (unmet)
+     - 4.17 / 4.07 / 4.28 mV (unmet)
      - extracted
      - CI, mismatch bench
    * - Stage-dependent threshold, worst of 30 draws
      - 2 mV
-     - SHIFT mV (unmet)
+     - 2.27 / 4.31 / 4.48 mV (unmet)
      - extracted
      - CI, mismatch bench
    * - Decision time at 5 mV, ss, 1.71 V
      - 1.5 ns
-     - DECISION ns (85 C)
+     - 1.135 ns at ss, 85 C (1.034 at -40 C)
      - extracted
      - CI, decision bench
    * - Comparator input noise, .noise estimate (stretch)
      - 0.8 mV
-     - NOISE mV
+     - 0.35 / 0.30 / 0.38 mV
      - extracted
      - CI, noise bench
 
@@ -183,16 +183,19 @@ Power
      - Power at tt, 150 MHz clock, 50 MS/s
      - Source
    * - Core (comparators, arrays, drivers, clock gates) from VDD, VREF1 and VREF2
-     - POWER_CORE mW
+     - 0.381 mW
      - extracted, sine bench
    * - Controller
-     - POWER_CONTROL mW
+     - 1.262 mW
      - routed netlist, flow bench
    * - Sum
-     - POWER_SUM mW
+     - 1.643 mW
      -
 
-The controller's output register and result register are clock-gated, so they clock once per sample.
+The controller's power comes from OpenSTA on the routed netlist at the typical Liberty, with switching activity
+from a zero-delay simulation of 360 clocks with random decisions; the clock tree takes 0.36 mW of it. The output
+and result registers are clock-gated, so they clock once per sample. The controller is above the 0.4 mW that
+the plan aimed at, and the sum is above the 0.8 mW that the specification holds for the core alone.
 
 Figure of merit
 ---------------
@@ -201,7 +204,8 @@ The source paper, "A pipelining method for the design of a high-speed, low-power
 pre-layout simulation), reports a 7-bit, 83.3 MS/s converter in 180 nm CMOS at 4.56 mW and 1.2 V with an
 SNDR of 37.8 dB at a 27.4 MHz input, and a figure of merit of 433 fJ per conversion step, defined there as
 P / (2 fs 2^ENOB). On the same definition, with the summed power above and the worst SNDR of the model
-after offset subtraction (SNDR_WORST dB, ENOB ENOB_WORST), ceres-twostep reaches FOM_OURS fJ per conversion step. The
+after offset subtraction (40.31 dB, an ENOB of 6.40), ceres-twostep reaches 194 fJ per conversion step, or 388 fJ with
+the more common P / (fs 2^ENOB). The
 bases differ: our SNDR comes from the model at the extracted comparator's draws and near fs/3, and our power
 from the transistors and the routed controller, in another process.
 

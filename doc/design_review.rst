@@ -49,8 +49,10 @@ Serious findings
    * - R4
      - Offset subtraction from a mid-scale shorted input could not resolve sub-LSB offsets.
      - serious
-     - The model's record takes 32 DC levels over one LSB around mid-scale, the same for all channels.
-     - Pending with the model and its tests (``sndr``).
+     - The model's record takes 32 DC levels over one LSB around mid-scale, the same for all channels, in 16
+       passes, and subtracts each channel's mean code less the three-channel mean in fractional LSB.
+     - Model tests recover planted offsets of 0.3 LSB within 0.05 LSB, and offsets under 1 mV and over 5 mV
+       (``tests/test_model_offsets.py``); ``sndr`` at every corner over 30 draws. Done.
    * - R5
      - A neighbour's trial disturbed VREF1 and VCM during a held residue.
      - serious
@@ -97,7 +99,9 @@ Minor findings
    * - M1
      - Bridge delays below the kit's clock-to-output.
      - The d_cosim delay is 0.45 ns at tt, 0.86 ns at ss and 0.22 ns at ff, from the kit's Liberty.
-     - Sine at each corner; flow slack pending with the flow.
+     - Sine at each corner. The flow takes cmp at 5.9 ns and its paths meet setup with no margin; hold and
+       fast-corner setup are met, and the outputs miss setup at the slow corner by 1.25 ns
+       (``setup_slack_slow``, pending).
    * - M2
      - Stage-2 precharge release raced the first trial.
      - Release on the falling edge of the transfer cycle, cut by a latched copy of PRE.
@@ -118,7 +122,8 @@ Minor findings
    * - M6
      - Controller power of 0.4 to 0.6 mW was missing from the power figure.
      - The power row covers VDD, VREF1 and VREF2 of the core; the controller is reported apart.
-     - ``controller_power``, pending with the flow.
+     - ``controller_power`` from the flow (reported beside the core's power in the datasheet). The output and
+       result registers are clock-gated. Done, above the 0.4 mW target.
    * - M7
      - Hi carried one path end where an array carries three.
      - Two dummy path ends on each Hi, and port 1 reaches its comparator through a replica path.
@@ -134,7 +139,7 @@ Minor findings
    * - M10
      - The stock flow platform carries only the typical Liberty.
      - The flow script names the slow and fast Liberty files.
-     - Pending with the flow.
+     - Slack rows at both corners from ``flow/run.sh``. Done.
 
 Review of the first landing
 ---------------------------
@@ -196,8 +201,11 @@ changed:
      - serious
      - KLU, ``xtrtol`` 7 and a 50 ps step limit in the whole-circuit decks (same codes as a run at reltol 1e-5
        and 5 ps); the dnl and mismatch searches each run as one transient that is stopped, altered and resumed;
-       the mismatch searches place their probes by decision time.
-     - CI's wall time and each bench's CPU time in the README.
+       the mismatch searches place their probes by decision time. signoff takes ``agreement.max_model_error``
+       only from a bench of that name, so the agreement bench runs the sine deck's circuit a second time at
+       each corner rather than sharing the sine bench's run.
+     - CI's wall time and each bench's CPU time in the README. CI stays over 150 CPU-minutes (``ci_cpu``,
+       pending).
 
 Checked and not a fault: MIM matching was said to be six times worse than planned. The kit's cap_mim_m3_1
 mismatch coefficient is 0.47 %/sqrt(um2) of drawn area, so a 1.8 um unit matches to 0.24 % as planned; the 2.7 %

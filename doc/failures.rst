@@ -295,3 +295,42 @@ ss, 0.73 % at tt and 0.18 % at ff (``signoff sim signoff/ceres.toml mismatch --s
 finds every code-63 and code-64 width within 0.41 LSB. The port gain at ff falls from 0.624 to about 0.617. A
 1 um2 trimmer moved the step by 0.8 % and left one pair at 0.56 LSB at ff. The stage2_gain row, which compares
 the step with the stage-1 LSB, stays open, because the trim now sets the step long to meet the code-63 width.
+
+Mismatch bench over its CPU share
+---------------------------------
+
+CI's CPU time stays above its 150 minutes because the mismatch bench's 93 draws take about three quarters of
+it. One tt draw spends about 4600 time points per 200 ns at 3.6 iterations each, and 70 % of its time in device
+evaluation of the 831 MOSFETs of the core, of which the two resting channels hold about half. Three settings were
+tried on fixed probes of one draw (tt seed 1, and ss seed 11 against reltol 1e-5 with a 5 ps step):
+
+- ``.option bypass=1`` saved 12 % and moved the port differences by up to 0.3 mV, so it was dropped.
+- A largest step of 75 ps or 100 ps saved 26 % or 45 %, but the port differences moved 0.11 and 0.16 mV from
+  the tight run (50 ps: 0.06 mV), and at 75 ps one MSB decision came out the other way. The 50 ps step stays.
+- A tighter truncation tolerance (trtol 1 or 2 with a larger step) took longer than the bench's settings.
+
+The same ss comparison gave every decision of the 50 ps run equal to the tight run's, with port differences
+within 0.06 mV, which closes the tolerance question of the mismatch bench. A smaller simulated circuit would
+need a copy of the core's wiring, which the benches may not carry, so the CPU figure stays listed.
+
+Control outputs late at the slow corner
+---------------------------------------
+
+The flow of the control misses setup at the ss_100C_1v60 Liberty by 1.25 ns (fast corner: 0.25 ns of setup
+slack; hold met at both). Every one of the 46 outputs fails, from -0.82 to -1.25 ns. The core's drivers need
+each control line 1.0 ns after the rising edge, and at this Liberty the clock tree alone takes 0.99 ns and a
+flip-flop's clock-to-output 0.8 to 1.25 ns. The paths from cmp[2:0], which arrives 5.9 ns after the edge, sit
+at zero slack after ten gates. The same registers (msb, lsb, d2u, d2d) take cmp and drive the outputs, so cmp
+to register to output has 1.77 ns in all, where setup, clock-to-output and the SAR update need about 2.8 ns. No
+floorplan or tree setting closes both; the same layout at ss_n40C_1v76 still gives -0.83 ns. The fix is a
+change of the control's registers (both outcomes of a trial computed ahead so that cmp only selects at the
+register, or output registers clocked apart from the SAR state), not built yet.
+
+Model and transistors at code 63
+--------------------------------
+
+With the thresholds of the mismatch bench's five-clock conversion, the model narrows code 63 by about 0.23 LSB
+at tt (the stage-2 step 0.7 % long after the gain trim), while the dnl bench finds it 0.16 to 0.41 LSB wide on
+the transistors. The code-31 decision of the real schedule sits lower than the short conversion finds. The
+agreement bench still finds the model within 1 LSB of the transistors on every sample of the sine at each
+corner, and the difference stays listed as the mismatch bench's fidelity.

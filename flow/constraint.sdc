@@ -7,8 +7,8 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # COMPARATOR DECISIONS
-# A decision leaves the SR latches 5.77 ns after the rising edge at the slow corner, against a budget of 5.9 ns.
-# The earliest arrival is the falling edge plus 0.5 ns.
+# The latest arrival is the architecture's budget of 5.9 ns, against 5.77 ns measured on the extracted
+# comparator at ss. The earliest is the falling edge plus 0.5 ns.
 set cmp_ports [get_ports {cmp[*]}]
 set_input_delay -clock clk -max 5.9 $cmp_ports
 set_input_delay -clock clk -min [expr {$clk_period / 2 + 0.5}] $cmp_ports
@@ -21,7 +21,7 @@ set_false_path -from [get_ports rst_n]
 set_input_transition 0.2 [get_ports rst_n]
 
 # OUTPUTS
-# The core's drivers need every control line 1.0 ns after the rising edge.
+# The core's drivers need every control line within 1.0 ns of the rising edge.
 set_output_delay -clock clk -max [expr {$clk_period - 1.0}] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
-set_load 0.005 [all_outputs]
+set_load 0.005 [all_outputs]    ;# pF

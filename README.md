@@ -182,7 +182,9 @@ Measured in one whole run of `bash .ci/run` on a clean clone, on 8 cores, of thi
 single-threaded, so a run's wall time, taken here while eight runs shared the machine, is its CPU time. A flow
 of the control ran beside CI for its first four minutes. The same benches took longer a run than in the previous
 clean-clone run (mismatch draws 124 s against 91 s, dnl corners 930 s against 614 s), and that run's machine
-load was not recorded, so part of the difference may be load rather than the design.
+load was not recorded, so part of the difference may be load rather than the design. The next clean-clone run, of the same design with only documents, the Makefile's package step and the pending
+list changed, took 3042 s and 347 CPU-minutes on a quiet machine, with mismatch draws of 154 s; the cause of the
+growth was not found.
 
 | Bench | Runs | Mean per run | Longest run | CPU-minutes |
 |---|---|---|---|---|

@@ -55,10 +55,14 @@ the aperture delay (0.40 to 0.56 ns over the corners, extracted). The code of sa
 on edge n + 9, so a code comes every three clocks with a latency of nine.
 
 After RST_N rises, the first sample is taken on the third rising CLK edge and its code comes out with DVALID
-on the twelfth. Every comparator runs its evaluation pattern from the first clock after reset, so the first
-code is as accurate as every later one, and DVALID marks only codes of whole conversions. The logic bench
-checks this at every edge against the schedule reference ``model/schedule.py``, and the Icarus reset test
-checks it for five releases.
+on the twelfth. Every comparator runs its evaluation pattern from the first clock after reset, and DVALID
+marks only codes of whole conversions. The logic bench checks this at every edge against the schedule reference
+``model/schedule.py``, and the Icarus reset test checks it for five releases.
+
+The first conversion of each channel after reset can read a code above later conversions of the same input.
+At ff a sine's first code was seen 2 LSB from the ideal quantizer, with VSS through four bonds and the routed
+control's output delays, conditions that the testbenches do not make. Discard the first code of each channel
+after reset where that matters.
 
 .. image:: datasheet_timing.png
 
@@ -114,7 +118,8 @@ Performance
      - CI, dnl bench
    * - DNL of code 64
      - 0.5 LSB
-     - -0.06 to 0.06 / 0.19 / -0.25 LSB
+     - -0.06 to 0.06 / 0.19 / -0.25 LSB; with the routed control's output delays, the code-64 width fails
+       at ss
      - extracted
      - CI, dnl bench
    * - Comparator offset sigma, 30 draws
@@ -141,6 +146,10 @@ Performance
 The offset sigma and the stage-dependent threshold are not met; the README and the failure notes give
 their figures and the attempts made. The per-channel offsets are removed by the offset subtraction below,
 which is why the SNDR row is met while the raw SNDR is not.
+
+Every row above comes from benches that give the control's outputs 0.86, 0.45 and 0.22 ns after the CLK edge
+(ss, tt, ff) with no clock tree, where the routed control's outputs come later. The ground that the benches
+assume is given in the application notes.
 
 Transfer curve and DNL
 ----------------------
@@ -235,7 +244,17 @@ Application notes
 - Reference decoupling: VREF1 and VREF2 each need a 100 nF board capacitor behind at most 10 ohm, and a
   package of about 1 nH and 0.5 ohm to the pin. On chip, VREF1 carries 31 pF plus 69 pF behind about 5 ohm,
   which damps the bond-wire resonance within one bit cycle, and VCM branches from the VREF1 pin with its own
-  20 pF. VREF2 carries 20 pF. With these, the largest VREF1 excursion at a decision instant was 0.24 mV at tt.
+  20 pF. VREF2 carries 20 pF. With these, and VSS tied to the board ground, the largest VREF1 excursion at a
+  decision instant was 0.24 mV at tt.
+- Ground: the figures hold with VSS tied to the board ground, as in the testbenches. A single VSS bond wire
+  of about 1 nH failed the code-63 width and the first code after reset at ff, and four bonds in parallel
+  with the routed control's output delays failed the code-64 width at ss. Keep the VSS connection to the
+  board ground as short and as wide as the package allows.
+- Power-up: apply VDD before or together with VREF1 and VREF2, and never hold a reference pin above VDD. The
+  PMOS switches on VREF1 and VCM have their wells on VDD, so in an unpowered die their drain junctions conduct
+  from the reference pins and pull the references down through their source resistance. Codes are valid once
+  the references have settled on their board capacitors after power-up, which takes several time constants of
+  the reference source resistance and board capacitance (1 us for 10 ohm and 100 nF).
 - Input drive: VIN is sampled by the stage-1 bottom plates through low-Vt transmission gates. The benches
   drive it from 100 ohm; a source of higher impedance adds tracking lag that varies with the input and is not
   covered. The aperture delay is constant at a corner and does not need correction for a single channel.

@@ -206,6 +206,12 @@ changed:
        each corner rather than sharing the sine bench's run.
      - CI's wall time and each bench's CPU time in the README. CI stays over 150 CPU-minutes (``ci_cpu``,
        pending).
+   * - V7
+     - Documents claimed an accurate first code after reset and omitted ground and power-up order; a bonded
+       VSS, references before VDD and the routed delays failed rows.
+     - minor
+     - Datasheet and README state the conditions and failures.
+     - Documents only; circuit unchanged.
 
 Checked and not a fault: MIM matching was said to be six times worse than planned. The kit's cap_mim_m3_1
 mismatch coefficient is 0.47 %/sqrt(um2) of drawn area, so a 1.8 um unit matches to 0.24 % as planned; the 2.7 %

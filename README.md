@@ -48,7 +48,10 @@ doc/design_review.rst and the crossing runs in doc/crossings.rst.
 (capacitance only) and every other block from its schematic. "Model" means the behavioural model in `model/`,
 run by the bench at parameters that the same bench measured on the transistors. Figures are the worst over the
 corners (tt; ss at 1.71 V and -40 C; ff at 1.89 V and 85 C) and draws that the row names, from one clean-clone
-CI run (`bash .ci/run`, which runs `signoff run signoff/ceres.toml`). The datasheet, [doc/datasheet.rst](doc/datasheet.rst),
+CI run (`bash .ci/run`, which runs `signoff run signoff/ceres.toml`). The whole-circuit benches tie VSS to the
+board ground and give the control's outputs 0.86, 0.45 and 0.22 ns after the CLK edge at ss, tt and ff, with no
+clock tree. The routed control is later than that, and the datasheet's application notes say which rows a
+bonded ground and the routed delays were seen to fail. The datasheet, [doc/datasheet.rst](doc/datasheet.rst),
 gives every row at each corner, the timing, the plots and the application notes.
 
 | Row | Limit | Figure | Corner | Source | Run | Status |
@@ -61,7 +64,7 @@ gives every row at each corner, the timing, the plots and the application notes.
 | decision_time | at most 1.5 ns | 1.135 ns (85 C) | ss | extracted | CI | met |
 | input_noise (stretch) | at most 0.8 mV | 0.377 mV, an estimate from .noise | ff | extracted | CI | met |
 | dnl_63 | within 0.5 LSB | 0.41 LSB at ff; 0.16 at tt, -0.16 at ss | all | extracted | CI | met |
-| dnl_64 | within 0.5 LSB | -0.25 LSB (0.19 at ss, -0.06 to 0.06 at tt) | ff | extracted | CI | met |
+| dnl_64 | within 0.5 LSB | -0.25 LSB (0.19 at ss, -0.06 to 0.06 at tt) | ff | extracted | CI | met; with the routed control's output delays, the code-64 width fails at ss |
 | sndr | at least 40 dB, 30 draws | 40.31 dB (ss draw 27); 40.62 at tt, 40.47 at ff | all | model at each extracted draw | CI | met |
 | sndr_raw (stretch) | at least 38 dB | 30.19 dB (ff draw 27); 30.84 at tt, 31.26 at ss | all | model | CI | missed, gates nothing |
 | agreement | at most 1 LSB | 1 LSB at tt, ss and ff | all | model against extracted | CI | met |
@@ -82,7 +85,7 @@ Rows of the project's own, in `signoff/ceres.toml`:
 | stage2_gain | within 0.5 % | +1.46 % (+0.74 at tt, +0.19 at ff), set long by the gain trim | ss | extracted | CI | pending |
 | aperture | at most 0.5 ns | 0.458 ns at tt, 0.556 ns at ss, 0.399 ns at ff | all | extracted | CI | pending at ss |
 | channel_skew | at most 20 ps | 5.7 ps | tt | extracted | CI | met |
-| reference_at_decision | at most 1 mV | 0.24 mV | tt | extracted | CI | met |
+| reference_at_decision | at most 1 mV | 0.24 mV, VSS tied to the board ground | tt | extracted | CI | met |
 | array_sndr | at least 42.5 dB | 43.25 dB (43.32 at ss, 43.27 at ff) | tt | model with the arrays' weights from the core | CI | met |
 | input_gate_spread | at most 152 ohm | 129 ohm | ss | schematic | CI | met |
 | residue_droop | at most 0.5 mV | 0.023 mV | ff | schematic | CI | met |
@@ -159,8 +162,16 @@ off. The main configuration ends SIGNOFF OPEN: every row that is not met and eve
 RST_N is asserted asynchronously and released through a two-stage synchroniser. After RST_N rises, the first
 sample is taken on the third rising CLK edge, and its code comes out with DVALID on the twelfth. A code then
 follows every three clocks, each nine clocks after its sample. Every comparator runs its evaluation pattern from
-the first clock after reset, so its first conversion starts from the same state as later ones; DVALID marks only
-codes that a whole conversion made.
+the first clock after reset, and DVALID marks only codes that a whole conversion made. The first conversion of
+each channel after reset can still read a code above later conversions of the same input, as the datasheet's
+timing section gives.
+
+## Ground and power-up
+
+The figures hold with VSS tied to the board ground, as in the testbenches; a single VSS bond wire of about 1 nH
+failed the code-63 width and the first code after reset at ff. VDD must come up before or together with VREF1
+and VREF2, and a reference pin must never sit above VDD. Codes are valid once the references have settled on
+their board capacitors after power-up. The datasheet's application notes give the reasons.
 
 ## Simulator settings
 

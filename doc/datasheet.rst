@@ -147,8 +147,9 @@ The offset sigma and the stage-dependent threshold are not met; the README and t
 their figures and the attempts made. The per-channel offsets are removed by the offset subtraction below,
 which is why the SNDR row is met while the raw SNDR is not.
 
-Every row above comes from benches that give the control's outputs 0.86, 0.45 and 0.22 ns after the CLK edge
-(ss, tt, ff) with no clock tree, where the routed control's outputs come later. The ground that the benches
+The rows of the sine, agreement, dnl and mismatch benches come from runs of the core that give the control's
+outputs 0.86, 0.45 and 0.22 ns after the CLK edge (ss, tt, ff) with no clock tree, where the routed control's
+outputs come later. The ground that the benches
 assume is given in the application notes.
 
 Transfer curve and DNL

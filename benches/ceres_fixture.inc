@@ -27,7 +27,7 @@ ABROUT [ddvalid ddout6 ddout5 ddout4 ddout3 ddout2 ddout1 ddout0 dcen2 dcen1 dce
 
 * CORE
 .include ../spice/ceres_core.spice
-XCORE vdd_pin 0 vin_pin vref1_pin vref2_pin clk_pin
+XCORE vdd_pin vss_pin vin_pin vref1_pin vref2_pin clk_pin
 + trk0 trk1 trk2 msb0 msb1 msb2 lsb0 lsb1 lsb2 hpre0 hpre1 hpre2 pre0 pre1
 + d2u0 d2u1 d2u2 d2u3 d2u4 d2d0 d2d1 d2d2 d2d3 d2d4
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 cen0 cen1 cen2 cmp0 cmp1 cmp2 ceres_core

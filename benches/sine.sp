@@ -5,11 +5,13 @@ ceres-twostep whole circuit converting a 48-sample sine
 .param fclk=150e6 tclk={1/fclk} fsig={17/48*fclk/3}
 .param amp={0.6*10**(-0.1/20)} vmid=0.9 phase=0.3
 .param tcq={vdd < 1.75 ? 0.86n : (vdd > 1.85 ? 0.22n : 0.45n)}
-.param trst=20n tstop={trst + 165*tclk}
+* RST_N rises before rising edge 2, so sample 0 is taken on edge 5 (edge 0 at half a period).
+.param trst={2*tclk} tstop={trst + 165*tclk}
 .param tpow={trst + 15*tclk} tpow_end={tpow + 36*3*tclk}
 
 * WHOLE CIRCUIT
 .include ceres_fixture.inc
+VVSS vss_pin 0 0
 
 * INPUT
 VSIG vin_src 0 sin({vmid} {amp} {fsig} 0 0 {phase*360/6.283185307})

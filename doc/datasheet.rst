@@ -51,23 +51,23 @@ Timing
 
 Sample k is taken on the rising CLK edge n = 3k by channel k mod 3, and its LSBs use array k mod 2. The top
 plate of the channel opens on that edge, which is the sampling instant; the held input lags the source by
-the aperture delay (0.40 to 0.56 ns over the corners, extracted). The code of sample k appears with DVALID
+the aperture delay (0.40 to 0.55 ns over the corners, extracted). The code of sample k appears with DVALID
 on edge n + 9, so a code comes every three clocks with a latency of nine.
 
-After RST_N rises, the first sample is taken on the third rising CLK edge and its code comes out with DVALID
-on the twelfth. Every comparator runs its evaluation pattern from the first clock after reset, and DVALID
-marks only codes of whole conversions. The logic bench checks this at every edge against the schedule reference
-``model/schedule.py``, and the Icarus reset test checks it for five releases.
-
-The first conversion of each channel after reset can read a code above later conversions of the same input.
-At ff a sine's first code was seen 2 LSB from the ideal quantizer, with VSS through four bonds and the routed
-control's output delays, conditions that the testbenches do not make. Discard the first code of each channel
-after reset where that matters.
+After RST_N rises, the first sample is taken on the fourth rising CLK edge and its code comes out with DVALID
+on the thirteenth. While RST_N is low every channel tracks and every comparator evaluates. The edge after the
+synchroniser's two edges begins channel 0's track cycle, in which its comparator rests, as before any later
+sample. Until
+its first sample, a channel tracks in every cycle except another channel's track cycle, so at each sampling
+edge only the sampling channel loads VIN. Each channel's first conversion therefore starts from the state that
+a later one starts from, and DVALID marks only codes of whole conversions. The logic bench checks this at every
+edge against the schedule reference ``model/schedule.py``, and the Icarus reset test checks it for five
+releases.
 
 .. image:: datasheet_timing.png
 
 The diagram is drawn from the schedule reference for an input at code 77 on channel 0 (comparator 0, Up
-array). Sample 0 is taken at edge 4 and its code leaves at edge 13.
+array). Sample 0 is taken at edge 5 and its code leaves at edge 14.
 
 Performance
 -----------
@@ -88,12 +88,12 @@ Performance
      - CI, sine bench
    * - Power from VDD, VREF1 and VREF2 at 50 MS/s
      - 0.8 mW
-     - 0.381 mW at tt
+     - 0.382 mW at tt
      - extracted
      - CI, sine bench
    * - Controller power at 150 MHz
      - reported
-     - 1.262 mW at tt
+     - 1.246 mW at tt
      - routed netlist, OpenSTA
      - CI, flow bench
    * - SNDR near fs/3 after offset subtraction, worst of 30 draws
@@ -122,6 +122,12 @@ Performance
        at ss
      - extracted
      - CI, dnl bench
+   * - First code of each channel after reset, input 0.1 to 0.3 LSB below a transition, DC and 66 mV/ns
+       slopes, VSS through four bond wires
+     - 1 LSB
+     - 0 / 1 / 1 LSB
+     - extracted
+     - CI, first_code bench
    * - Comparator offset sigma, 30 draws
      - 4 mV
      - 4.17 / 4.07 / 4.28 mV (unmet)
@@ -193,17 +199,17 @@ Power
      - Power at tt, 150 MHz clock, 50 MS/s
      - Source
    * - Core (comparators, arrays, drivers, clock gates) from VDD, VREF1 and VREF2
-     - 0.381 mW
+     - 0.382 mW
      - extracted, sine bench
    * - Controller
-     - 1.262 mW
+     - 1.246 mW
      - routed netlist, flow bench
    * - Sum
-     - 1.643 mW
+     - 1.628 mW
      -
 
 The controller's power comes from OpenSTA on the routed netlist at the typical Liberty, with switching activity
-from a zero-delay simulation of 360 clocks with random decisions; the clock tree takes 0.36 mW of it. The output
+from a zero-delay simulation of 360 clocks with random decisions; the clock tree takes 0.33 mW of it. The output
 and result registers are clock-gated, so they clock once per sample. The controller is above the 0.4 mW that
 the plan aimed at, and the sum is above the 0.8 mW that the specification holds for the core alone.
 
@@ -214,7 +220,7 @@ The source paper, "A pipelining method for the design of a high-speed, low-power
 pre-layout simulation), reports a 7-bit, 83.3 MS/s converter in 180 nm CMOS at 4.56 mW and 1.2 V with an
 SNDR of 37.8 dB at a 27.4 MHz input, and a figure of merit of 433 fJ per conversion step, defined there as
 P / (2 fs 2^ENOB). On the same definition, with the summed power above and the worst SNDR of the model
-after offset subtraction (40.31 dB, an ENOB of 6.40), ceres-twostep reaches 194 fJ per conversion step, or 388 fJ with
+after offset subtraction (40.31 dB, an ENOB of 6.40), ceres-twostep reaches 192 fJ per conversion step, or 385 fJ with
 the more common P / (fs 2^ENOB). The
 bases differ: our SNDR comes from the model at the extracted comparator's draws and near fs/3, and our power
 from the transistors and the routed controller, in another process.
@@ -247,9 +253,10 @@ Application notes
   which damps the bond-wire resonance within one bit cycle, and VCM branches from the VREF1 pin with its own
   20 pF. VREF2 carries 20 pF. With these, and VSS tied to the board ground, the largest VREF1 excursion at a
   decision instant was 0.24 mV at tt.
-- Ground: the figures hold with VSS tied to the board ground, as in the testbenches. A single VSS bond wire
-  of about 1 nH failed the code-63 width and the first code after reset at ff, and four bonds in parallel
-  with the routed control's output delays failed the code-64 width at ss. Keep the VSS connection to the
+- Ground: the figures hold with VSS tied to the board ground, as in the testbenches, except the first code
+  after reset, which is held with VSS through four bond wires of 1 nH and 0.5 ohm in parallel. A single VSS
+  bond wire of about 1 nH failed the code-63 width at ff, and four bonds in parallel with the routed
+  control's output delays failed the code-64 width at ss. Keep the VSS connection to the
   board ground as short and as wide as the package allows.
 - Power-up: apply VDD before or together with VREF1 and VREF2, and never hold a reference pin above VDD. The
   PMOS switches on VREF1 and VCM have their wells on VDD, so in an unpowered die their drain junctions conduct
@@ -260,6 +267,6 @@ Application notes
   drive it from 100 ohm; a source of higher impedance adds tracking lag that varies with the input and is not
   covered. The aperture delay is constant at a corner and does not need correction for a single channel.
 - Clock: CLK edges of 100 ps were simulated. Every top plate, Hi and stage-2 array opens on the same inverted
-  clock edge, so the channels' sampling instants stay within 6 ps of uniform spacing.
-- Reset: hold RST_N low for at least one clock. Codes before the twelfth edge after its release carry no
+  clock edge, so the channels' sampling instants stay within 3 ps of uniform spacing.
+- Reset: hold RST_N low for at least one clock. Codes before the thirteenth edge after its release carry no
   DVALID.

@@ -212,6 +212,11 @@ changed:
      - minor
      - Datasheet and README state the conditions and failures.
      - Documents only; circuit unchanged.
+   * - V8
+     - First codes after reset read 2 LSB high: comparator 0 rested through reset, idle channels loaded VIN.
+     - serious
+     - Comparators evaluate in reset, sample 0 one clock later, idle channels skip others' track cycles.
+     - ``first_code`` row, done.
 
 Checked and not a fault: MIM matching was said to be six times worse than planned. The kit's cap_mim_m3_1
 mismatch coefficient is 0.47 %/sqrt(um2) of drawn area, so a 1.8 um unit matches to 0.24 % as planned; the 2.7 %

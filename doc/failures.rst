@@ -334,3 +334,34 @@ at tt (the stage-2 step 0.7 % long after the gain trim), while the dnl bench fin
 the transistors. The code-31 decision of the real schedule sits lower than the short conversion finds. The
 agreement bench still finds the model within 1 LSB of the transistors on every sample of the sine at each
 corner, and the difference stays listed as the mismatch bench's fidelity.
+
+First code after reset read high
+--------------------------------
+
+The first conversion of each channel after reset started from a state that no later conversion starts from.
+Channel 0 took its sample on the first edge after the synchroniser, so its comparator had rested through the
+whole reset and made its first evaluation on the sample's MSB, where before any later sample it evaluates in
+the last LSB cycle and rests for one cycle. A channel that had not yet sampled tracked VIN throughout, so three
+channels loaded the source at sample 0 and two at sample 1. The first_code bench (VSS through four bond wires,
+each channel's first sample 0.2 LSB below a transition) read channel 0's first code 2 LSB above the ideal
+quantizer at tt and ff, on a DC input and on a falling slope of 66 mV/ns. Against the aperture delay of the
+later samples, the held inputs of samples 0, 1 and 2 lagged by a further 0.9, 0.55 and 0.1 LSB at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - first_code bench
+   * - 1
+     - Reset holds the state of the cycle before channel 0's track cycle, with every comparator evaluating,
+       so sample 0 is taken one clock later, after an evaluation and a rest
+     - DC codes right at tt and ff; on the falling slope channel 0 still +1 at 0.2 to 0.27 LSB below, with
+       the same extra lag of samples 0 and 1
+   * - 2
+     - Attempt 1, and a channel that has not sampled yet tracks in every cycle except another channel's
+       track cycle
+     - every first code within 1 LSB at tt, ss and ff; extra lag of samples 0 to 2 within 0.3 LSB at tt
+
+Attempt 2 went in. The sine and converter benches release RST_N one clock earlier than before, so that sample
+0 stays on the same clock edge.

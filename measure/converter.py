@@ -13,13 +13,16 @@ from measure import session, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "ceres_fixture.inc"
+VSS_BONDS = ROOT / "benches" / "ceres_vss_bonds.inc"
+TIED = "VVSS vss_pin 0 0"
+BONDS = f".include {VSS_BONDS}"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 FCLK = 150e6
 TCLK = 1 / FCLK
 PERIOD_CLOCKS = 3
 LATENCY_CLOCKS = 9
-RESET_NS = 20.0
-FIRST_SAMPLE_EDGE = 5   # first rising edge after the reset synchroniser lets go of a release at 20 ns
+RESET = 2 * TCLK        # RST_N rises here, before rising edge 2
+FIRST_SAMPLE_EDGE = 5   # after two synchroniser edges and channel 0's track cycle
 BITS = 7
 SETTLE = 0.5e-9          # the input moves this long after a sampling edge, once the top plate has opened
 SAVED = ["v(clk_pin)", "v(dvalid)"] + [f"v(dout{bit})" for bit in range(BITS)]
@@ -47,17 +50,24 @@ def fixture_text():
     return re.sub(r"(?im)^\.include\s+(\S+)", lambda match: f".include {(FIXTURE.parent / match[1]).resolve()}", text)
 
 
-def deck(level, header, netlist, title):
+def dc_source(level):
+    return f"VSIG vin_src 0 dc {level:.6f}"
+
+
+def deck(source, header, netlist, title, ground=TIED):
+    """The converter behind the given input source line, with VSS tied to the board ground unless ground says
+    otherwise."""
     return "\n".join([
         f"* ceres-twostep {title}",
         f".include {header}",
         f".include {KIT_CELLS}",
         f".include {netlist}",
-        f".param fclk={FCLK:g} tclk={{1/fclk}} trst={RESET_NS:g}n",
+        f".param fclk={FCLK:g} tclk={{1/fclk}} trst={RESET:.6e}",
         ".param tcq={vdd < 1.75 ? 0.86n : (vdd > 1.85 ? 0.22n : 0.45n)}",
         OPTIONS,
         fixture_text(),
-        f"VSIG vin_src 0 dc {level:.6f}",
+        ground,
+        source,
         "RSIG vin_src vin_pin 100",
         ".end",
         "",
@@ -86,7 +96,7 @@ def convert(folder, vdd, choose, observe, first_level, most_samples, title="conv
     wanted; observe(k, code) takes each code as it comes out. Returns the count of samples simulated."""
     folder = Path(folder)
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    (folder / f"{title}.sp").write_text(deck(first_level, header, netlist, title))
+    (folder / f"{title}.sp").write_text(deck(dc_source(first_level), header, netlist, title))
     stop_time = sample_edge(most_samples + 8)
     tran = f"tran {TRAN_STEP} {stop_time:.6e} 0 {TRAN_MAX}"
     seen, levels, last = set(), {0: first_level}, first_level

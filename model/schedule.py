@@ -9,14 +9,15 @@ UNITS = 5                    # stage-2 units 16, 8, 4, 2, 1
 WIDTHS = {"trk": 3, "msb": 3, "lsb": 3, "hpre": 3, "pre": 2, "d2u": 5, "d2d": 5, "sel": 9, "cen": 3,
           "dout": 7, "dvalid": 1}
 
-# Channels track with Hi precharged and selected, comparators and arrays rest, no code.
+# Channels track with Hi precharged and selected, comparators evaluate, arrays rest, no code.
 RESET = {"trk": 0b111, "msb": 0, "lsb": 0, "hpre": 0b111, "pre": 0, "d2u": 0, "d2d": 0, "sel": 0b001_001_001,
-         "cen": 0, "dout": 0, "dvalid": 0}
+         "cen": 0b111, "dout": 0, "dvalid": 0}
 
 
 def first_sample(release):
-    """Edge of sample 0, where release is the first rising edge that sees RST_N high."""
-    return release + SYNC
+    """Edge of sample 0, where release is the first rising edge that sees RST_N high. The synchroniser's edges
+    are followed by channel 0's track cycle."""
+    return release + SYNC + 1
 
 
 def sampling_edge(release, sample):
@@ -100,17 +101,21 @@ def expected(release, decisions):
 
     rows = []
     for edge in range(edges):
-        if edge < first:
+        if edge < first - 1:
             rows.append(dict(RESET))
             continue
         row = dict(RESET, dout=dout[edge], dvalid=dvalid[edge])
         row["cen"] = 0
+        steps = [(edge - first - PERIOD * i) % SPAN for i in range(CHANNELS)]
         for i in range(CHANNELS):
             # Each comparator rests in the transfer cycle and in the track cycle of its channel, from the
             # first edge after reset on, whether or not its channel has taken a sample yet.
-            step = (edge - first - PERIOD * i) % SPAN
-            row["cen"] |= int(step not in (2, SPAN - 1)) << i
+            row["cen"] |= int(steps[i] not in (2, SPAN - 1)) << i
             if channel[edge][i] is None:
+                # Before its first sample a channel tracks, except in another channel's track cycle.
+                idle = int(steps[i] == SPAN - 1 or SPAN - 1 not in steps)
+                row["trk"] = row["trk"] & ~(1 << i) | idle << i
+                row["hpre"] = row["hpre"] & ~(1 << i) | idle << i
                 continue
             trk, hpre, msb, lsb, port, j = channel[edge][i]
             row["trk"] = row["trk"] & ~(1 << i) | trk << i

@@ -44,11 +44,15 @@ module ceres_control (
   logic [3:0] step_next [3];
   logic       array_next [3];
 
-  always_comb
+  logic track_next;                 // some channel tracks in the next cycle
+
+  always_comb begin
     for (int c = 0; c < 3; c++) begin
       step_next[c]  = step_of(cycle_next, c);
       array_next[c] = array_of(cycle_next, c);
     end
+    track_next = step_next[0] == 4'd8 || step_next[1] == 4'd8 || step_next[2] == 4'd8;
+  end
 
   // CHANNELS
   logic [2:0] armed;
@@ -57,13 +61,15 @@ module ceres_control (
 
   always_ff @(posedge clk or negedge rst_sync)
     if (!rst_sync) begin
-      cycle        <= 5'd17;
+      // Reset holds the cycle before channel 0's track cycle, with every comparator evaluating, so sample 0
+      // follows an evaluation and a rest of comparator 0 as every later sample does.
+      cycle        <= 5'd16;
       armed        <= 3'b000;
       trk          <= 3'b111;
       hpre         <= 3'b111;
       msb          <= 3'b000;
       lsb          <= 3'b000;
-      cen          <= 3'b000;
+      cen          <= 3'b111;
       sel          <= 9'b001_001_001;
       pre          <= 2'b00;    // the precharge window opens only on a rising PRE
       d2u          <= 5'd0;
@@ -81,13 +87,15 @@ module ceres_control (
         array  = array_next[c];
         if (step_next[c] == 4'd0) armed[c] <= 1'b1;
 
-        // Every comparator runs its evaluation pattern from the first cycle after reset, so its first
-        // conversion starts from the same internal state as every later one.
+        // Every comparator keeps its evaluation pattern from reset on, so its first conversion starts from
+        // the same internal state as every later one.
         cen[c] <= !(step_next[c] == 4'd2 || step_next[c] == 4'd8);
 
+        // A channel that has not taken a sample yet tracks, except in another channel's track cycle, so that
+        // no idle channel loads the input when a sample is taken.
         if (!active) begin
-          trk[c]  <= 1'b1;
-          hpre[c] <= 1'b1;
+          trk[c]  <= step_next[c] == 4'd8 || !track_next;
+          hpre[c] <= step_next[c] == 4'd8 || !track_next;
           sel[3*c +: 3] <= 3'b001;
         end else begin
           trk[c]  <= step_next[c] == 4'd8;

@@ -21,6 +21,11 @@ def falls(rows, name, index):
             if bit(rows[edge - 1][name], index) and not bit(rows[edge][name], index)]
 
 
+def samples(rows, channel):
+    """Edges at which a channel leaves VIN for its first trial."""
+    return [edge for edge in falls(rows, "trk", channel) if bit(rows[edge]["msb"], channel)]
+
+
 def decisions_for(codes, release, count):
     """cmp at each edge that makes sample k convert to codes[k]: b6 at n + 1, b5 at n + 2, the LSBs at n + 4
     to n + 8, each cmp the complement of its bit."""
@@ -43,19 +48,28 @@ def test_reset_values_through_the_synchroniser():
 def test_rate_and_latency():
     rows = schedule.expected(RELEASE, random_decisions(90))
     valid = [edge for edge, row in enumerate(rows) if row["dvalid"]]
-    assert valid == list(range(RELEASE + 11, 90, 3))
-    taken = sorted(falls(rows, "trk", 0) + falls(rows, "trk", 1) + falls(rows, "trk", 2))
-    assert taken == list(range(RELEASE + 2, 90, 3))
+    assert valid == list(range(RELEASE + 12, 90, 3))
+    taken = sorted(samples(rows, 0) + samples(rows, 1) + samples(rows, 2))
+    assert taken == list(range(RELEASE + 3, 90, 3))
     assert [edge + 9 for edge in taken if edge + 9 < 90] == valid
 
 
 def test_sample_k_runs_on_channel_k_mod_3():
     rows = schedule.expected(0, random_decisions(80))
     for channel in range(3):
-        assert falls(rows, "trk", channel) == list(range(2 + 3 * channel, 80, 9))
+        assert samples(rows, channel) == list(range(3 + 3 * channel, 80, 9))
         assert falls(rows, "hpre", channel) == falls(rows, "trk", channel)
-        rises = [edge for edge in range(1, 80) if not bit(rows[edge - 1]["trk"], channel) and bit(rows[edge]["trk"], channel)]
-        assert rises == list(range(2 + 3 * channel + 8, 80, 9))
+        rises = [edge for edge in range(3 + 3 * channel, 80)
+                 if not bit(rows[edge - 1]["trk"], channel) and bit(rows[edge]["trk"], channel)]
+        assert rises == list(range(3 + 3 * channel + 8, 80, 9))
+
+
+def test_idle_channels_track_except_in_another_track_cycle():
+    rows = schedule.expected(0, random_decisions(20))
+    assert [rows[edge]["trk"] for edge in range(2)] == [0b111] * 2
+    assert [rows[edge]["trk"] for edge in range(2, 10)] \
+        == [0b001, 0b110, 0b110, 0b010, 0b100, 0b100, 0b100, 0b000]
+    assert all(rows[edge]["hpre"] == rows[edge]["trk"] for edge in range(20))
 
 
 def test_known_codes_come_out_in_order_and_hold_three_clocks():
@@ -77,8 +91,9 @@ def test_up_and_down_alternate():
         array = 0b010 if j == 0 else 0b100
         assert paths == [0b001] * 2 + [array] * 6 + [0b001]
         assert [bit(rows[n + step]["pre"], j) for step in range(1, 8)] == [0, 1, 0, 0, 0, 0, 0]
-    assert [bit(rows[2 + 2]["pre"], 0), bit(rows[2 + 2]["pre"], 1)] == [1, 0]
-    assert [bit(rows[5 + 2]["pre"], 0), bit(rows[5 + 2]["pre"], 1)] == [0, 1]
+    first, second = schedule.sampling_edge(0, 0), schedule.sampling_edge(0, 1)
+    assert [bit(rows[first + 2]["pre"], 0), bit(rows[first + 2]["pre"], 1)] == [1, 0]
+    assert [bit(rows[second + 2]["pre"], 0), bit(rows[second + 2]["pre"], 1)] == [0, 1]
 
 
 def test_stage_2_units_kept_and_dropped():
@@ -91,23 +106,29 @@ def test_stage_2_units_kept_and_dropped():
 
 
 def test_bottom_trials():
-    rows = schedule.expected(0, [0b000, 0b000, 0b000, 0b001, 0b000] + [0] * 20)
     n = schedule.sampling_edge(0, 0)
+    decisions = [0] * 25
+    decisions[n + 1] = 0b001
+    rows = schedule.expected(0, decisions)
     assert [(bit(rows[n + step]["msb"], 0), bit(rows[n + step]["lsb"], 0)) for step in range(9)] \
         == [(1, 0), (0, 1)] + [(0, 1)] * 7
-    rows = schedule.expected(0, [0b000, 0b000, 0b000, 0b000, 0b001] + [0] * 20)
+    decisions = [0] * 25
+    decisions[n + 2] = 0b001
+    rows = schedule.expected(0, decisions)
     assert [(bit(rows[n + step]["msb"], 0), bit(rows[n + step]["lsb"], 0)) for step in range(3)] \
         == [(1, 0), (1, 1), (1, 0)]
 
 
 def test_comparators_rest_in_the_transfer_and_track_cycles_from_the_first_edge():
     rows = schedule.expected(RELEASE, random_decisions(60))
-    first = RELEASE + 2
+    first, sample = RELEASE + 2, schedule.sampling_edge(RELEASE, 0)
+    assert all(rows[edge]["cen"] == 0b111 for edge in range(first))
     for channel in range(3):
         resting = [edge for edge in range(first, 60) if not bit(rows[edge]["cen"], channel)]
-        expected = sorted(edge for edge in range(first, 60) if (edge - first - 3 * channel) % 9 in (2, 8))
+        expected = sorted(edge for edge in range(first, 60) if (edge - sample - 3 * channel) % 9 in (2, 8))
         assert resting == expected
-    assert [bit(rows[first + 2]["cen"], channel) for channel in range(3)] == [0, 0, 1]
+    assert [bit(rows[first]["cen"], channel) for channel in range(3)] == [0, 1, 0]
+    assert [bit(rows[sample + 2]["cen"], channel) for channel in range(3)] == [0, 0, 1]
 
 
 @pytest.mark.parametrize("decisions", [[0, 8], [0, -1], [0, "3"], [0, None], [0, 1.5], [True]])

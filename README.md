@@ -49,8 +49,8 @@ doc/design_review.rst and the crossing runs in doc/crossings.rst.
 run by the bench at parameters that the same bench measured on the transistors. Figures are the worst over the
 corners (tt; ss at 1.71 V and -40 C; ff at 1.89 V and 85 C) and draws that the row names, from one clean-clone
 CI run (`bash .ci/run`, which runs `signoff run signoff/ceres.toml`). The whole-circuit benches tie VSS to the
-board ground and give the control's outputs 0.86, 0.45 and 0.22 ns after the CLK edge at ss, tt and ff, with no
-clock tree. The routed control is later than that, and the datasheet's application notes say which rows a
+board ground, except first_code, which bonds it through four wires, and give the control's outputs 0.86, 0.45
+and 0.22 ns after the CLK edge at ss, tt and ff, with no clock tree. The routed control is later than that, and the datasheet's application notes say which rows a
 bonded ground and the routed delays were seen to fail. The datasheet, [doc/datasheet.rst](doc/datasheet.rst),
 gives every row at each corner, the timing, the plots and the application notes.
 
@@ -58,7 +58,7 @@ gives every row at each corner, the timing, the plots and the application notes.
 |---|---|---|---|---|---|---|
 | sine_tt | at most 1 LSB | 1 LSB | tt | extracted | CI | met |
 | sine | at most 1 LSB | 1 LSB at tt, ss and ff | all | extracted | CI | met |
-| power | at most 0.8 mW | 0.381 mW (core only; controller 1.262 mW, sum 1.643 mW) | tt | extracted | CI | met |
+| power | at most 0.8 mW | 0.382 mW (core only; controller 1.246 mW, sum 1.628 mW) | tt | extracted | CI | met |
 | stage_shift | within 2 mV, 30 draws | 4.48 mV (ff draw 1); -0.95 to 4.48 at ff, -0.95 to 4.31 at ss, -0.56 to 2.27 at tt; 36 of 180 outside | all | extracted | CI | pending |
 | offset_sigma | at most 4 mV sigma | 4.28 mV at ff, 4.17 at tt, 4.07 at ss | all | extracted | CI | pending |
 | decision_time | at most 1.5 ns | 1.135 ns (85 C) | ss | extracted | CI | met |
@@ -68,14 +68,14 @@ gives every row at each corner, the timing, the plots and the application notes.
 | sndr | at least 40 dB, 30 draws | 40.31 dB (ss draw 27); 40.62 at tt, 40.47 at ff | all | model at each extracted draw | CI | met |
 | sndr_raw (stretch) | at least 38 dB | 30.19 dB (ff draw 27); 30.84 at tt, 31.26 at ss | all | model | CI | missed, gates nothing |
 | agreement | at most 1 LSB | 1 LSB at tt, ss and ff | all | model against extracted | CI | met |
-| logic_bench | 0 failures | 0 (4458 edges, 20 resets, 875 codes) | RTL | Verilator | CI | met |
+| logic_bench | 0 failures | 0 (4458 edges, 20 resets, 874 codes) | RTL | Verilator | CI | met |
 | logic_reset | 0 unknown outputs | 0 (8 resets, 5 releases) | RTL | Icarus | CI | met |
-| setup_slack_slow | at least 0 ns | -1.246 ns | ss_100C_1v60 | routed | CI | pending |
-| hold_slack_slow | at least 0 ns | 0.148 ns | ss_100C_1v60 | routed | CI | met |
-| setup_slack_fast | at least 0 ns | 0.252 ns | ff_n40C_1v95 | routed | CI | met |
-| hold_slack_fast | at least 0 ns | 0.104 ns | ff_n40C_1v95 | routed | CI | met |
+| setup_slack_slow | at least 0 ns | -1.259 ns | ss_100C_1v60 | routed | CI | pending |
+| hold_slack_slow | at least 0 ns | 0.164 ns | ss_100C_1v60 | routed | CI | met |
+| setup_slack_fast | at least 0 ns | 0.246 ns | ff_n40C_1v95 | routed | CI | met |
+| hold_slack_fast | at least 0 ns | 0.110 ns | ff_n40C_1v95 | routed | CI | met |
 | route_drc, route_antenna | 0 violations | 0 and 0 | | routed | CI | met |
-| controller_power (stretch) | reported | 1.262 mW at 150 MHz | tt_025C_1v80 | routed, OpenSTA | CI | reported |
+| controller_power (stretch) | reported | 1.246 mW at 150 MHz | tt_025C_1v80 | routed, OpenSTA | CI | reported |
 
 Rows of the project's own, in `signoff/ceres.toml`:
 
@@ -83,9 +83,10 @@ Rows of the project's own, in `signoff/ceres.toml`:
 |---|---|---|---|---|---|---|
 | port_gain | at least 0.6 | 0.617 (0.661 at tt, 0.706 at ss) | ff | extracted | CI | met |
 | stage2_gain | within 0.5 % | +1.46 % (+0.74 at tt, +0.19 at ff), set long by the gain trim | ss | extracted | CI | pending |
-| aperture | at most 0.5 ns | 0.458 ns at tt, 0.556 ns at ss, 0.399 ns at ff | all | extracted | CI | pending at ss |
-| channel_skew | at most 20 ps | 5.7 ps | tt | extracted | CI | met |
+| aperture | at most 0.5 ns | 0.455 ns at tt, 0.553 ns at ss, 0.396 ns at ff | all | extracted | CI | pending at ss |
+| channel_skew | at most 20 ps | 2.6 ps | tt | extracted | CI | met |
 | reference_at_decision | at most 1 mV | 0.24 mV, VSS tied to the board ground | tt | extracted | CI | met |
+| first_code | at most 1 LSB | 0 LSB at tt, 1 at ss and ff, VSS through four bond wires | all | extracted | CI | met |
 | array_sndr | at least 42.5 dB | 43.25 dB (43.32 at ss, 43.27 at ff) | tt | model with the arrays' weights from the core | CI | met |
 | input_gate_spread | at most 152 ohm | 129 ohm | ss | schematic | CI | met |
 | residue_droop | at most 0.5 mV | 0.023 mV | ff | schematic | CI | met |
@@ -118,8 +119,8 @@ figures. The per-channel offsets are what the offset subtraction removes: withou
 about 30 dB, with it every draw stays above 40.3 dB.
 
 The control misses setup at the slow Liberty on its outputs. The core's drivers need every control line 1.0 ns
-after the rising edge, and at ss_100C_1v60 the clock tree and a flip-flop's clock-to-output take up to 2.25 ns.
-Its power, 1.26 mW, is also above the 0.4 mW that the plan aimed at. Both need a change of the control's
+after the rising edge, and at ss_100C_1v60 the clock tree and a flip-flop's clock-to-output take up to 2.26 ns.
+Its power, 1.25 mW, is also above the 0.4 mW that the plan aimed at. Both need a change of the control's
 registers, which is not built yet.
 
 ## Model
@@ -160,17 +161,18 @@ off. The main configuration ends SIGNOFF OPEN: every row that is not met and eve
 ## Reset and latency
 
 RST_N is asserted asynchronously and released through a two-stage synchroniser. After RST_N rises, the first
-sample is taken on the third rising CLK edge, and its code comes out with DVALID on the twelfth. A code then
-follows every three clocks, each nine clocks after its sample. Every comparator runs its evaluation pattern from
-the first clock after reset, and DVALID marks only codes that a whole conversion made. The first conversion of
-each channel after reset can still read a code above later conversions of the same input, as the datasheet's
-timing section gives.
+sample is taken on the fourth rising CLK edge, and its code comes out with DVALID on the thirteenth. A code then
+follows every three clocks, each nine clocks after its sample. In reset every channel tracks and every
+comparator evaluates. Channel 0's comparator then rests for one track cycle before sample 0, and until its
+first sample a channel tracks except in another channel's track cycle, so each first conversion starts as a
+later one does. DVALID marks only codes that a whole conversion made. The first_code row holds each channel's
+first code within 1 LSB with VSS through four bond wires.
 
 ## Ground and power-up
 
-The figures hold with VSS tied to the board ground, as in the testbenches; a single VSS bond wire of about 1 nH
-failed the code-63 width and the first code after reset at ff. VDD must come up before or together with VREF1
-and VREF2, and a reference pin must never sit above VDD. Codes are valid once the references have settled on
+The figures hold with VSS tied to the board ground, as in every testbench but first_code, which bonds VSS
+through four wires in parallel. A single VSS bond wire of about 1 nH failed the code-63 width at ff. VDD must
+come up before or together with VREF1 and VREF2, and a reference pin must never sit above VDD. Codes are valid once the references have settled on
 their board capacitors after power-up. The datasheet's application notes give the reasons.
 
 ## Simulator settings

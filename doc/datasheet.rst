@@ -57,12 +57,11 @@ on edge n + 9, so a code comes every three clocks with a latency of nine.
 After RST_N rises, the first sample is taken on the fourth rising CLK edge and its code comes out with DVALID
 on the thirteenth. While RST_N is low every channel tracks and every comparator evaluates. The edge after the
 synchroniser's two edges begins channel 0's track cycle, in which its comparator rests, as before any later
-sample. Until
-its first sample, a channel tracks in every cycle except another channel's track cycle, so at each sampling
-edge only the sampling channel loads VIN. Each channel's first conversion therefore starts from the state that
-a later one starts from, and DVALID marks only codes of whole conversions. The logic bench checks this at every
-edge against the schedule reference ``model/schedule.py``, and the Icarus reset test checks it for five
-releases.
+sample. Until its first sample, a channel tracks in every cycle except another channel's track cycle, so at
+each sampling edge only the sampling channel loads VIN. Each channel's first conversion therefore starts from
+the state that a later one starts from, and DVALID marks only codes of whole conversions. The logic bench
+checks this at every edge against the schedule reference ``model/schedule.py``, and the Icarus reset test
+checks it for five releases.
 
 .. image:: datasheet_timing.png
 
@@ -256,8 +255,8 @@ Application notes
 - Ground: the figures hold with VSS tied to the board ground, as in the testbenches, except the first code
   after reset, which is held with VSS through four bond wires of 1 nH and 0.5 ohm in parallel. A single VSS
   bond wire of about 1 nH failed the code-63 width at ff, and four bonds in parallel with the routed
-  control's output delays failed the code-64 width at ss. Keep the VSS connection to the
-  board ground as short and as wide as the package allows.
+  control's output delays failed the code-64 width at ss. Keep the VSS connection to the board ground as
+  short and as wide as the package allows.
 - Power-up: apply VDD before or together with VREF1 and VREF2, and never hold a reference pin above VDD. The
   PMOS switches on VREF1 and VCM have their wells on VDD, so in an unpowered die their drain junctions conduct
   from the reference pins and pull the references down through their source resistance. Codes are valid once

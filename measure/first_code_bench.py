@@ -21,7 +21,7 @@ SLOPES = {"dc": 0, "falling": -1, "rising": 1}
 # The steepest point of the sine bench's input, -0.1 dBFS at 17/48 of the sample rate
 SLOPE = 2 * math.pi * (17 / 48 * converter.FCLK / 3) * 0.6 * 10 ** (-0.1 / 20)
 BEFORE, AFTER = 1.5e-9, 1.0e-9      # the ramp through each sample's level
-LEAD = -0.08e-9                     # first guess of release less aperture delay after the edge, -0.07 to -0.09 ns
+AIM = -0.08e-9                      # first guess of release less aperture delay after the edge, -0.07 to -0.09 ns
 STOP = converter.sample_edge(5) + 0.7 * converter.TCLK
 
 SAVED = (converter.SAVED + ["v(vin_src)", "v(xcore.vcm)"]
@@ -50,11 +50,11 @@ def dc_points(targets):
     return points
 
 
-def ramp_points(targets, slope, lead):
-    """A ramp of the given slope through each level at its sampling edge plus lead, joined by straight lines."""
+def ramp_points(targets, slope, aim):
+    """A ramp of the given slope through each level at its sampling edge plus aim, joined by straight lines."""
     points = []
     for sample, level in enumerate(targets):
-        instant = converter.sample_edge(sample) + lead
+        instant = converter.sample_edge(sample) + aim
         points += [(instant - BEFORE, level - slope * BEFORE), (instant + AFTER, level + slope * AFTER)]
     return [(0.0, points[0][1])] + points
 
@@ -96,7 +96,7 @@ def held_inputs(table, release):
 
 
 def lags(table, vdd):
-    """Slope of the source and its lead over the held input at the release of samples 3 to 5."""
+    """Slope of the source and its excess over the held input at the release of samples 3 to 5."""
     time, source = table["time"], table["v(vin_src)"]
     release = releases(table, vdd)
     tracked = held_inputs(table, release)
@@ -129,7 +129,7 @@ def judge(table, vdd, vref1, delay):
     below = np.array([(transition_level(code, vref1) - level) / lsb for code, level in zip(TRANSITIONS, value)])
     edges = np.array([converter.sample_edge(sample) for sample in range(3)])
     return {"codes": np.array([codes[sample] for sample in range(3)]), "ideal": sine.ideal_code(value, vref1),
-            "below": below, "lead": float(np.mean(release - delay - edges))}
+            "below": below, "aim": float(np.mean(release - delay - edges))}
 
 
 def run(folder, case, points, vdd):
@@ -151,11 +151,11 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd, vref1 = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF1"])
     targets = levels(vref1)
-    points = lambda case, lead: (ramp_points(targets, SLOPES[case] * SLOPE, lead) if SLOPES[case]
-                                 else dc_points(targets))
-    tables = {case: run(folder, case, points(case, LEAD), vdd) for case in SLOPES}
+    points = lambda case, aim: (ramp_points(targets, SLOPES[case] * SLOPE, aim) if SLOPES[case]
+                                else dc_points(targets))
+    tables = {case: run(folder, case, points(case, AIM), vdd) for case in SLOPES}
 
-    # A slope case whose first samples miss their placement runs once more with the lead that it found.
+    # A slope case whose first samples miss their placement runs once more, aimed where its release less delay fell.
     ramps = [case for case in SLOPES if SLOPES[case]]
     for attempt in range(2):
         delay = aperture_delay(*zip(*(lags(tables[case], vdd) for case in ramps)))
@@ -167,7 +167,7 @@ def main():
             raise RuntimeError("first samples placed " + ", ".join(f"{case} {found[case]['below']}" for case in missed)
                                + " LSB below their transitions")
         for case in missed:
-            tables[case] = run(folder, case, points(case, found[case]["lead"]), vdd)
+            tables[case] = run(folder, case, points(case, found[case]["aim"]), vdd)
 
     worst = 0
     for case in SLOPES:

@@ -21,12 +21,12 @@ def test_first_samples_sit_below_their_transitions():
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_ramps_pass_each_level_at_the_edge_plus_lead(sign):
-    targets, lead = bench.levels(VREF1), -0.08e-9
-    points = bench.ramp_points(targets, sign * bench.SLOPE, lead)
+def test_ramps_pass_each_level_at_the_edge_plus_aim(sign):
+    targets, aim = bench.levels(VREF1), -0.08e-9
+    points = bench.ramp_points(targets, sign * bench.SLOPE, aim)
     assert all(later[0] > earlier[0] for earlier, later in zip(points, points[1:]))
     for sample, level in enumerate(targets):
-        instant = converter.sample_edge(sample) + lead
+        instant = converter.sample_edge(sample) + aim
         assert pwl_value(points, instant) == pytest.approx(level, abs=1e-9)
         slope = (pwl_value(points, instant + 0.1e-9) - pwl_value(points, instant - 0.1e-9)) / 0.2e-9
         assert slope == pytest.approx(sign * bench.SLOPE, rel=1e-6)

@@ -364,4 +364,6 @@ later samples, the held inputs of samples 0, 1 and 2 lagged by a further 0.9, 0.
      - every first code within 1 LSB at tt, ss and ff; extra lag of samples 0 to 2 within 0.3 LSB at tt
 
 Attempt 2 went in. The sine and converter benches release RST_N one clock earlier than before, so that sample
-0 stays on the same clock edge.
+0 stays on the same clock edge. The figures above come from first_code runs outside CI (``signoff sim`` at
+each corner named) on the earlier control and on each attempt. The extra lags were fitted afterwards from those
+runs' waveforms with the bench's own held-input and aperture functions, which the bench does not print.

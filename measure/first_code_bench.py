@@ -2,7 +2,10 @@
 
 Each case is one whole-circuit transient from reset with VSS through four bond wires. Samples 0 to 2 are the first
 conversions of channels 0, 1 and 2. Samples 3 to 5 are the second conversions and give the run's top-plate gain and
-aperture delay, so that a slope's ideal code is taken with the aperture delay of later conversions."""
+aperture delay, so that a slope's ideal code is taken with the aperture delay of later conversions.
+
+A fourth run holds one DC level near the top of the range through all six samples, where the top plate of a channel
+that has not converted yet would rise furthest in its first track cycle."""
 
 import math
 import os
@@ -17,12 +20,14 @@ TRANSITIONS = (47, 64, 96)          # each channel's first sample sits just belo
 LATER_LEVELS_LSB = (20.5, 64.5, 108.5)
 BELOW_LSB = 0.2                     # aim; a placement outside 0.1 to 0.3 LSB below fails the case
 SLOPES = {"dc": 0, "falling": -1, "rising": 1}
+TOP_LSB = 124.62                    # the top run's level, 0.38 LSB below transition 125
 
 # The steepest point of the sine bench's input, -0.1 dBFS at 17/48 of the sample rate
 SLOPE = 2 * math.pi * (17 / 48 * converter.FCLK / 3) * 0.6 * 10 ** (-0.1 / 20)
 BEFORE, AFTER = 1.5e-9, 1.0e-9      # the ramp through each sample's level
 AIM = -0.08e-9                      # first guess of release less aperture delay after the edge, -0.07 to -0.09 ns
 STOP = converter.sample_edge(6)     # the code of sample 2 is strobed half a clock after its DVALID
+TOP_STOP = converter.sample_edge(9) # and that of sample 5
 
 SAVED = (converter.SAVED + ["v(vin_src)", "v(xcore.vcm)"]
          + [f"v(xcore.xs1_{channel}.{node})" for channel in range(3)
@@ -64,8 +69,8 @@ def source_line(points):
 
 
 def releases(table, vdd):
-    """Top-plate release of samples 0 to 5. Idle channels may open their plates at every clock before their first
-    sample, so a release counts only when the plate stays open through the low phase that follows."""
+    """Top-plate release of samples 0 to 5. A channel also opens its plate at the end of its pre-track cycle, so a
+    release counts only near the sample's edge and when the plate stays open through the low phase that follows."""
     time, found = table["time"], []
     for sample in range(6):
         edge, gate = converter.sample_edge(sample), table[f"v(xcore.xs1_{sample % 3}.xrt.gate)"]
@@ -132,15 +137,23 @@ def judge(table, vdd, vref1, delay):
             "below": below, "aim": float(np.mean(release - delay - edges))}
 
 
-def run(folder, case, points, vdd):
+def run(folder, case, points, vdd, stop=STOP):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     title = f"first_{case}"
     (folder / f"{title}.sp").write_text(converter.deck(source_line(points), header, netlist, title))
     with open(folder / f"{title}.log", "w") as log, session.Spice(folder, f"{title}.sp", log) as spice:
         spice.send(converter.XSPICE_TOLERANCE)
         spice.send("save " + " ".join(SAVED))
-        spice.run_to(STOP, f"tran {converter.TRAN_STEP} {STOP + 1e-9:.6e} 0 {converter.TRAN_MAX}")
+        spice.run_to(stop, f"tran {converter.TRAN_STEP} {stop + 1e-9:.6e} 0 {converter.TRAN_MAX}")
         return spice.table(SAVED, f"{title}.dat")
+
+
+def top_codes(table, vdd):
+    """Codes of samples 0 to 5 of the top run."""
+    codes = converter.read_codes(table, vdd, table["time"][-1])
+    if any(sample not in codes for sample in range(6)):
+        raise ValueError(f"the top run's codes did not all come out: {codes}")
+    return np.array([codes[sample] for sample in range(6)])
 
 
 def placed(found):
@@ -154,6 +167,8 @@ def main():
     points = lambda case, aim: (ramp_points(targets, SLOPES[case] * SLOPE, aim) if SLOPES[case]
                                 else dc_points(targets))
     tables = {case: run(folder, case, points(case, AIM), vdd) for case in SLOPES}
+    top_level = vref1 / 4 + TOP_LSB * vref1 / 128
+    top = top_codes(run(folder, "top", [(0.0, top_level), (TOP_STOP, top_level)], vdd, TOP_STOP), vdd)
 
     # A slope case whose first samples miss their placement runs once more, aimed where its release less delay fell.
     ramps = [case for case in SLOPES if SLOPES[case]]
@@ -178,6 +193,13 @@ def main():
                   f"input {found[case]['below'][channel]:.3f} LSB below {TRANSITIONS[channel]}, error {error:+d}")
     print(f"aperture delay {delay * 1e9:.4f} ns")
     print(f"max_code_error = {worst}")
+
+    ideal = int(sine.ideal_code(np.array([top_level]), vref1)[0])
+    for sample, code in enumerate(top):
+        kind = "first" if sample < 3 else "second"
+        print(f"top sample {sample} ({kind} conversion of channel {sample % 3}): code {code}, ideal {ideal}, "
+              f"input {TOP_LSB} LSB, error {int(code) - ideal:+d}")
+    print(f"max_top_error = {int(np.max(np.abs(top - ideal)))}")
 
 
 if __name__ == "__main__":

@@ -3,10 +3,10 @@ ceres-twostep whole circuit converting a 48-sample sine
 * STIMULUS
 * 48 samples at 50 MS/s hold 17 cycles of the input, -0.1 dBFS around mid-scale.
 .param fclk=150e6 tclk={1/fclk} fsig={17/48*fclk/3}
-.param amp={0.6*10**(-0.1/20)} vmid=0.9 phase=0.3
-* RST_N rises before rising edge 2, so sample 0 is taken on edge 5 (edge 0 at half a period).
-.param trst={2*tclk} tstop={trst + 165*tclk}
-.param tpow={trst + 15*tclk} tpow_end={tpow + 36*3*tclk}
+.param amp={0.6*10**(-0.1/20)} vmid=0.9 phase=-1.18353
+* RST_N rises before rising edge 2, so sample 0 is taken on edge 7 (edge 0 at half a period).
+.param trst={2*tclk} tstop={trst + 167*tclk}
+.param tpow={trst + 17*tclk} tpow_end={tpow + 36*3*tclk}
 
 * WHOLE CIRCUIT
 .include ceres_fixture.inc

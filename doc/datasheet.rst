@@ -54,21 +54,25 @@ plate of the channel opens on that edge, which is the sampling instant; the held
 the aperture delay (0.40 to 0.55 ns over the corners, extracted). The code of sample k appears with DVALID
 on edge n + 9, so a code comes every three clocks with a latency of nine.
 
-After RST_N rises, the first sample is taken on the fourth rising CLK edge and its code comes out with DVALID
-on the thirteenth. While RST_N is low no channel tracks and every comparator evaluates. The edge after the
-synchroniser's two edges begins channel 0's track cycle, in which its comparator rests, as before any later
-sample. A channel tracks only in its own track cycle, so at each sampling edge only the sampling channel loads
-VIN. The control loads the first MSB trial in the track cycle, and the channel's bottom plates leave VIN and
-take it a few gate delays after the sampling edge opens the top plate. Each channel's first conversion
-therefore starts from the state that a later one starts from, and DVALID marks only codes of whole
-conversions. The logic bench
-checks this at every edge against the schedule reference ``model/schedule.py``, and the Icarus reset test
-checks it for five releases.
+After RST_N rises, the first sample is taken on the sixth rising CLK edge and its code comes out with DVALID
+on the fifteenth. While RST_N is low no channel tracks and every comparator evaluates. Before its first sample
+each channel tracks once more, in the pre-track cycle two cycles before its track cycle, with its comparator
+resting as in a track cycle, and holds that sample on the first MSB trial. In its track cycle the top plate then
+moves by the input's change since the held sample, as before a later sample it moves by the change since the
+channel's last sample. The edge after the synchroniser's two edges begins channel 0's pre-track cycle, and its
+track cycle, in which its comparator rests as before any later sample, follows two cycles later. Outside the
+pre-track a channel tracks only in its own track cycle, so at each sampling edge only the sampling channel loads
+VIN. The control loads the first MSB trial in the track cycle, and the channel's bottom plates leave VIN and take
+it a few gate delays after the sampling edge opens the top plate. DVALID marks only codes of whole conversions.
+In the first_code bench's top run (DC at 124.62 LSB, ``signoff sim``) every first conversion reads as the
+channel's second one at tt and ss; at ff channel 1's first conversion reads one code above its second, within
+the 1 LSB row. The logic bench checks the schedule at every edge against the schedule reference
+``model/schedule.py``, and the Icarus reset test checks it for five releases.
 
 .. image:: datasheet_timing.png
 
 The diagram is drawn from the schedule reference for an input at code 77 on channel 0 (comparator 0, Up
-array). Sample 0 is taken at edge 5 and its code leaves at edge 14.
+array). Sample 0 is taken at edge 7 and its code leaves at edge 16.
 
 Performance
 -----------
@@ -94,7 +98,7 @@ Performance
      - sim, sine bench
    * - Controller power at 150 MHz
      - reported
-     - 1.463 mW at tt
+     - 1.492 mW at tt
      - routed netlist, OpenSTA
      - sim, flow bench
    * - SNDR near fs/3 after offset subtraction, worst of 30 draws
@@ -114,18 +118,23 @@ Performance
      - sim, agreement bench
    * - DNL of code 63, worst of six channel and array pairs
      - 0.5 LSB
-     - 0.28 / ±0.09 / 0.44 LSB
+     - 0.28 / -0.09 / 0.44 LSB
      - extracted
      - sim, dnl bench
    * - DNL of code 64
      - 0.5 LSB
-     - 0.125 / 0.375 / -0.125 LSB
+     - 0.125 / 0.34 / -0.125 LSB
      - extracted
      - sim, dnl bench
    * - First code of each channel after reset, input 0.1 to 0.3 LSB below a transition, DC and 66 mV/ns
        slopes
      - 1 LSB
      - 1 / 1 / 1 LSB
+     - extracted
+     - sim, first_code bench
+   * - First and second code of each channel after reset, DC input at 124.62 LSB
+     - 1 LSB
+     - 1 / 0 / 1 LSB
      - extracted
      - sim, first_code bench
    * - Comparator offset sigma, 30 draws
@@ -154,8 +163,8 @@ made. The per-channel offsets are removed by the offset subtraction below,
 which is why the SNDR row is met while the raw SNDR is not.
 
 The sine, agreement, dnl and first_code benches bond VSS through four wires of 1 nH and 0.5 ohm in parallel
-and run the control at the routed control's arrival at each corner. Its clock reaches the registers 0.60, 0.35
-and 0.24 ns after the CLK pin (ss, tt, ff), and every output moves at the latest output arrival, 1.64, 0.89 and
+and run the control at the routed control's arrival at each corner. Its clock reaches the registers 0.59, 0.35
+and 0.24 ns after the CLK pin (ss, tt, ff), and every output moves at the latest output arrival, 1.65, 0.90 and
 0.61 ns, from the flow's reports at ss_100C_1v60, tt_025C_1v80 and ff_n40C_1v95. The mismatch and array benches
 drive the core's control lines from sources 0.86, 0.45 and 0.22 ns after the CLK edge with VSS tied to the
 board ground.
@@ -257,7 +266,7 @@ Application notes
   which damps the bond-wire resonance within one bit cycle, and VCM branches from the VREF1 pin with its own
   20 pF. VREF2 carries 20 pF, and VDD 51 pF plus 97 pF behind about 5 ohm, which damps the supply and ground
   bond wires. With these, the largest VREF1 excursion against the VSS pin at a decision instant was
-  0.51 mV at tt (sine bench, ``signoff sim``).
+  0.62 mV at tt (sine bench, ``signoff sim``).
 - Ground: the whole-circuit figures (sine, agreement, dnl and first_code) hold with VSS through four bond
   wires of 1 nH and 0.5 ohm in parallel. A single VSS bond wire of about 1 nH failed the code-63 width at ff. Keep the
   VSS connection to the board ground as short and as wide as the package allows.
@@ -271,5 +280,5 @@ Application notes
   covered. The aperture delay is constant at a corner and does not need correction for a single channel.
 - Clock: CLK edges of 100 ps were simulated. Every top plate, Hi and stage-2 array opens on the same inverted
   clock edge, so the channels' sampling instants stay within 3 ps of uniform spacing.
-- Reset: hold RST_N low for at least one clock. Codes before the thirteenth edge after its release carry no
+- Reset: hold RST_N low for at least one clock. Codes before the fifteenth edge after its release carry no
   DVALID.

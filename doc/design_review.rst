@@ -224,6 +224,12 @@ changed:
      - serious
      - First trial from the sampling edge, control outputs 0.6 ns sooner.
      - ``dnl_64`` at every corner.
+   * - V10
+     - First conversions after reset read 2 LSB high near full scale: the top plate rose by the whole input,
+       lifting the comparator's tail.
+     - serious
+     - One pre-track before each channel's first sample; sample 0 two clocks later.
+     - ``first_code_top`` row, done.
 
 Checked and not a fault: MIM matching was said to be six times worse than planned. The kit's cap_mim_m3_1
 mismatch coefficient is 0.47 %/sqrt(um2) of drawn area, so a 1.8 um unit matches to 0.24 % as planned; the 2.7 %

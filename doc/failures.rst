@@ -426,3 +426,45 @@ The switch bench measures the input gate by .ac with CLKB and TRK held high, whe
 keeps whatever state the operating point finds. A nodeset on the flag's output alone left the flag set at ff,
 so the bottom plates sat on their references and the spread read 1512 ohm. The bench now also sets the flop's
 slave node, and the gate reads 16 ohm of spread at ff (``signoff sim``, switch bench).
+
+First conversion high near the top of the range
+-----------------------------------------------
+
+In reset MSB and LSB were 0, so a channel's bottom plates rested on VSS until its first track cycle, where TRK
+moved them to VIN while the top plate still floated (the release switch conducts only in the low half of the
+cycle). At 124.6 LSB the top plate rose about 0.57 V above VCM at ff and, through the input pair, charged the
+resting comparator's floating first-stage tail, which entered the first conversion near 1.0 V instead of 0.6 to
+0.7 V. Port 1 then ended a code low. Before a later sample the bottom plates move only from the last code's
+trial to the new input, and the top plate returns to about VCM. The first_code bench's first samples sat
+where the excess stayed under a code, and the sine's first three samples did too.
+
+The first_code bench now has a fourth run, the top run: a DC input at 124.62 LSB through six samples, with its
+own row (first_code_top, at most 1 LSB on every code). On the design before the change it read the first
+conversions of channels 0, 1 and 2 as 125, 126 and 125 at ff against an ideal 124, and every second conversion
+as 124 (``signoff sim``, first_code, ff, outside CI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - first_code bench, top run
+   * - 1
+     - Before its first sample each channel tracks once in step 6 (the pre-track cycle) and holds that sample on
+       the first MSB trial, so that its track cycle starts from a held sample. Sample 0 moves two clocks later.
+     - first conversions 125, 125 and 125 at ff and 124, 125 and 124 at tt; every second conversion 124
+   * - 2
+     - Attempt 1, with the comparator resting in the pre-track cycle as in a track cycle
+     - first conversions 124, 125 and 124 at ff and 124 at tt and ss; every second conversion 124
+
+In attempt 1 the comparator evaluated in the pre-track cycle, and its evaluation ended at the edge that opened
+the top plate, so the held sample sat 67 mV high at port 1. A hand run of the top run's deck at ff with the
+tails saved showed the top plate rising to 1.262 V in the first track cycle against 1.200 V before a later
+sample, and the tail entering the first evaluation at 0.662 V against 0.644 V (0.918 V before the change). With
+the comparator resting (attempt 2) the same hand run gave 1.200 V for both and a tail within 5 mV of the later
+conversions', and the port voltages at the first evaluation matched the second conversions' within 0.5 mV. Channel
+1's first conversion, the first use of the Down array, still reads one code above its second at ff; the cause is
+not found. The control rebuilt for the pre-track first closed setup at -0.03 ns at ss on the cmp paths; each array
+now has two decision gates, each for two picks, instead of one per bit, which keeps each cmp line to seven loads
+and gave 0.05 ns of setup slack. Attempt 2 went in. The figures above come from ``signoff sim`` runs of the
+first_code bench outside CI at the corners named.

@@ -155,16 +155,16 @@ def reset_checks(edges, assertions):
         if wrong:
             details.append(f"after the assertion following edge {line['edge']}: {' '.join(wrong)} not reset")
 
-    # First sample on the fourth edge after RST_N rises, its code on the thirteenth
+    # First sample on the sixth edge after RST_N rises, after channel 0's track cycle, its code on the fifteenth
     releases = 0
     for start, release, end in segments(edges):
         valid = [index for index in range(release, end) if edges[index]["outputs"]["dvalid"] == "1"]
-        if end - release < 13:
+        if end - release < 15:
             failures += bool(valid)
             continue
         releases += 1
-        sampled = edges[release + 3]["outputs"]["trk"][-1] == "0" and edges[release + 2]["outputs"]["trk"][-1] == "1"
-        if not valid or valid[0] != release + 12 or not sampled:
+        sampled = edges[release + 5]["outputs"]["trk"][-1] == "0" and edges[release + 4]["outputs"]["trk"][-1] == "1"
+        if not valid or valid[0] != release + 14 or not sampled:
             failures += 1
             details.append(f"release at edge {edges[release]['edge']}: first DVALID at edge "
                            f"{edges[valid[0]]['edge'] if valid else None}, first sample taken {sampled}")

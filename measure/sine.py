@@ -92,8 +92,8 @@ def judge(table, vdd, vref1, samples):
         codes.append(sum(bit << index for index, bit in enumerate(bits)))
         output_edge = edges[edges < instant][-1]
         edge = output_edge - LATENCY_CLOCKS * period
-        # Before the first sample every idle channel opens its top plate for half of each clock, so a
-        # release counts only when the plate is still open in the low phase that follows.
+        # The gate also falls in the low phase of each track cycle and rises at a pre-track cycle's end, so a
+        # release counts only near this edge and when the plate is still open in the low phase that follows.
         near = [(abs(found - edge), channel, found) for channel in range(3) for found in release_times[channel]
                 if -period / 4 < found - edge < period / 2
                 and waves.sample(time, table[f"v(xcore.xs1_{channel}.xrt.gate)"], found + 0.75 * period) > threshold]

@@ -16,8 +16,9 @@ RESET = {"trk": 0, "msb": 0, "lsb": 0, "hpre": 0, "pre": 0, "d2u": 0, "d2d": 0, 
 
 def first_sample(release):
     """Edge of sample 0, where release is the first rising edge that sees RST_N high. The synchroniser's edges
-    are followed by channel 0's track cycle."""
-    return release + SYNC + 1
+    are followed by channel 0's pre-track cycle, a cycle with the sample held in the first trial, and its track
+    cycle."""
+    return release + SYNC + 3
 
 
 def sampling_edge(release, sample):
@@ -100,8 +101,9 @@ def expected(release, decisions):
         sample += 1
 
     rows = []
+    loaded = [False] * CHANNELS         # first trial loaded since the release
     for edge in range(edges):
-        if edge < first - 1:
+        if edge < release + SYNC:
             rows.append(dict(RESET))
             continue
         row = dict(RESET, dout=dout[edge], dvalid=dvalid[edge])
@@ -109,14 +111,18 @@ def expected(release, decisions):
         steps = [(edge - first - PERIOD * i) % SPAN for i in range(CHANNELS)]
         for i in range(CHANNELS):
             # Each comparator rests in the transfer cycle and in the track cycle of its channel, from the
-            # first edge after reset on, whether or not its channel has taken a sample yet.
-            row["cen"] |= int(steps[i] not in (2, SPAN - 1)) << i
+            # first edge after reset on, whether or not its channel has taken a sample yet, and in its
+            # channel's pre-track cycle.
+            pre_track = channel[edge][i] is None and steps[i] == SPAN - 3
+            row["cen"] |= int(steps[i] not in (2, SPAN - 1) and not pre_track) << i
             if channel[edge][i] is None:
-                # Before its first sample a channel tracks only in its own track cycle, where it also loads the
-                # first trial.
-                tracking = int(steps[i] == SPAN - 1)
-                for name in ("trk", "hpre", "msb"):
+                # Before its first sample a channel tracks in step 6 (the pre-track cycle) and in its track
+                # cycle. It loads the first trial at step 6, or at step 0 if it passes that first, and holds it.
+                tracking = int(steps[i] in (SPAN - 3, SPAN - 1))
+                for name in ("trk", "hpre"):
                     row[name] |= tracking << i
+                loaded[i] = loaded[i] or steps[i] in (0, SPAN - 3)
+                row["msb"] |= int(loaded[i]) << i
                 continue
             trk, hpre, msb, lsb, port, j = channel[edge][i]
             row["trk"] = row["trk"] & ~(1 << i) | trk << i

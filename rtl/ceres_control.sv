@@ -50,21 +50,29 @@ module ceres_control (
     assign sel[3*c +: 3] = {array_paths[2*c +: 2], !on_array[c]};
   end
 
+  // A channel arms on the step 0 that follows its pre-track cycle; channel 2 leaves reset at step 8 and passes
+  // step 0 before it.
+  logic [2:0] primed, arming;
+
   always_comb
-    for (int c = 0; c < 3; c++) active[c] = armed[c] || step_next[c] == 4'd0;
+    for (int c = 0; c < 3; c++) begin
+      arming[c] = primed[c] && step_next[c] == 4'd0;
+      active[c] = armed[c] || arming[c];
+    end
 
   always_ff @(posedge clk or negedge rst_sync)
     if (!rst_sync) begin
-      // Reset holds the cycle before channel 0's track cycle, with every comparator evaluating, so sample 0
+      // Reset holds the cycle before channel 0's pre-track cycle, with every comparator evaluating, so sample 0
       // follows an evaluation and a rest of comparator 0 as every later sample does. Each channel is three
       // steps behind the one before and on the other array from the sample it takes next.
-      step[0]      <= 4'd7;
-      step[1]      <= 4'd4;
-      step[2]      <= 4'd1;
+      step[0]      <= 4'd5;
+      step[1]      <= 4'd2;
+      step[2]      <= 4'd8;
       array[0]     <= 1'b1;
       array[1]     <= 1'b0;
-      array[2]     <= 1'b1;
+      array[2]     <= 1'b0;
       armed        <= 3'b000;
+      primed       <= 3'b000;
       trk          <= 3'b000;
       hpre         <= 3'b000;
       resting      <= 3'b000;
@@ -80,13 +88,17 @@ module ceres_control (
       for (int c = 0; c < 3; c++) begin
         step[c]  <= step_next[c];
         array[c] <= array_next[c];
-        if (step_next[c] == 4'd0) armed[c] <= 1'b1;
+        if (arming[c]) armed[c] <= 1'b1;
+        if (step_next[c] == 4'd6) primed[c] <= 1'b1;
 
         // Every comparator keeps its evaluation pattern from reset on, so its first conversion starts from
-        // the same internal state as every later one.
-        resting[c] <= step_next[c] == 4'd2 || step_next[c] == 4'd8;
-        trk[c]     <= step_next[c] == 4'd8;
-        hpre[c]    <= step_next[c] == 4'd8;
+        // the same internal state as every later one. Before its first sample a channel also tracks in step
+        // 6 and takes that sample into the first trial, so its track cycle starts from a held residue and
+        // its top plate rises only by the input's change, as before every later sample. The comparator rests
+        // in that cycle too, so that no evaluation ends as the top plate opens.
+        resting[c] <= step_next[c] == 4'd2 || step_next[c] == 4'd8 || (!primed[c] && step_next[c] == 4'd6);
+        trk[c]     <= step_next[c] == 4'd8 || (!primed[c] && step_next[c] == 4'd6);
+        hpre[c]    <= step_next[c] == 4'd8 || (!primed[c] && step_next[c] == 4'd6);
 
         if (!active[c]) begin
           on_array[c]           <= 1'b0;
@@ -118,8 +130,9 @@ module ceres_control (
       lsb_above[c] = lsb[c];
       lsb_below[c] = lsb[c];
 
-      // The first trial is on the bottom plates before the sampling edge and is held through step 0.
-      if (step_next[c] == 4'd8 || step_next[c] == 4'd0) begin
+      // The first trial is on the bottom plates before the sampling edge and is held through step 0. A
+      // channel's pre-track sample goes into it as well.
+      if (step_next[c] == 4'd8 || step_next[c] == 4'd0 || (!primed[c] && step_next[c] == 4'd6)) begin
         {msb_above[c], lsb_above[c]} = 2'b10;
         {msb_below[c], lsb_below[c]} = 2'b10;
       end else if (armed[c] && step_next[c] == 4'd1) begin
@@ -152,11 +165,11 @@ module ceres_control (
 
   // DECISIONS
   // cmp settles 0.77 ns before the edge, so each decision picks between two precomputed next states right at
-  // its register, in modules that synthesis keeps whole. Every array bit has its own decision gate to keep
-  // the load on each decision to one pick.
+  // its register, in modules that synthesis keeps whole. Each array has two decision gates, each for two of
+  // its four picks, which keeps each cmp line to seven loads.
   logic [2:0] msb_next, lsb_next;
   logic [4:0] units_next [2];
-  logic [4:1] array_decision [2];
+  logic [1:0] array_decision [2];
 
   for (genvar c = 0; c < 3; c++) begin : channel
     ceres_pick msb_pick (.decision(cmp[c]), .above(msb_above[c]), .below(msb_below[c]), .next(msb_next[c]));
@@ -166,10 +179,12 @@ module ceres_control (
   for (genvar a = 0; a < 2; a++) begin : stage2
     // The unit of 1 is tried last and decided in the code alone.
     assign units_next[a][0] = units_below[a][0];
+    for (genvar h = 0; h < 2; h++) begin : half
+      ceres_decision decide (.cmp, .owner(owner[a]), .decision(array_decision[a][h]));
+    end
     for (genvar u = 1; u < 5; u++) begin : unit
-      ceres_decision decide (.cmp, .owner(owner[a]), .decision(array_decision[a][u]));
-      ceres_pick pick (.decision(array_decision[a][u]), .above(units_above[a][u]), .below(units_below[a][u]),
-                       .next(units_next[a][u]));
+      ceres_pick pick (.decision(array_decision[a][(u - 1) / 2]), .above(units_above[a][u]),
+                       .below(units_below[a][u]), .next(units_next[a][u]));
     end
   end
 

@@ -85,7 +85,7 @@ def test_codes_against_the_ideal_transfer_function(tmp_path):
         lines.append(line(index + 1, resets[index], decisions[index], row, segment="dc", vin=level))
     mismatches, codes, _ = logic_bench.compare(logic_bench.read_trace(write(tmp_path, lines))[0])
     # Every decision 0 makes every code 127, so each of the samples shown is one mismatch against code 64.
-    shown = len(range(3 + 3 + 9, len(resets), 3))
+    shown = len(range(3 + 5 + 9, len(resets), 3))
     assert codes == shown and mismatches == shown
 
 
@@ -101,14 +101,14 @@ def test_unknowns_count_after_the_first_assertion_only(tmp_path):
     assert failures == 1                                       # the assertion line is not at reset values
 
 
-def test_first_dvalid_on_the_thirteenth_edge(tmp_path):
+def test_first_dvalid_on_the_fifteenth_edge(tmp_path):
     lines = good_trace(list("000") + ["1"] * 20)
     edges, assertions = logic_bench.read_trace(write(tmp_path, lines))
     assert logic_bench.reset_checks(edges, assertions)[1:3] == (0, 1)
 
     # One edge late
-    lines[3 + 12] = flip(lines[3 + 12], "dvalid")
-    lines[3 + 13] = flip(lines[3 + 13], "dvalid")
+    lines[3 + 14] = flip(lines[3 + 14], "dvalid")
+    lines[3 + 15] = flip(lines[3 + 15], "dvalid")
     edges, assertions = logic_bench.read_trace(write(tmp_path, lines))
     assert logic_bench.reset_checks(edges, assertions)[1] == 1
 

@@ -22,8 +22,9 @@ def falls(rows, name, index):
 
 
 def samples(rows, channel):
-    """Edges at which a channel leaves VIN for its first trial."""
-    return [edge for edge in falls(rows, "trk", channel) if bit(rows[edge]["msb"], channel)]
+    """Edges at which a channel leaves VIN for its first trial and converts, not to track again a cycle later."""
+    return [edge for edge in falls(rows, "trk", channel) if bit(rows[edge]["msb"], channel)
+            and (edge + 1 == len(rows) or not bit(rows[edge + 1]["trk"], channel))]
 
 
 def decisions_for(codes, release, count):
@@ -48,35 +49,35 @@ def test_reset_values_through_the_synchroniser():
 def test_rate_and_latency():
     rows = schedule.expected(RELEASE, random_decisions(90))
     valid = [edge for edge, row in enumerate(rows) if row["dvalid"]]
-    assert valid == list(range(RELEASE + 12, 90, 3))
+    assert valid == list(range(RELEASE + 14, 90, 3))
     taken = sorted(samples(rows, 0) + samples(rows, 1) + samples(rows, 2))
-    assert taken == list(range(RELEASE + 3, 90, 3))
+    assert taken == list(range(RELEASE + 5, 90, 3))
     assert [edge + 9 for edge in taken if edge + 9 < 90] == valid
 
 
 def test_sample_k_runs_on_channel_k_mod_3():
     rows = schedule.expected(0, random_decisions(80))
     for channel in range(3):
-        assert samples(rows, channel) == list(range(3 + 3 * channel, 80, 9))
+        assert samples(rows, channel) == list(range(5 + 3 * channel, 80, 9))
         assert falls(rows, "hpre", channel) == falls(rows, "trk", channel)
-        rises = [edge for edge in range(3 + 3 * channel, 80)
+        rises = [edge for edge in range(5 + 3 * channel, 80)
                  if not bit(rows[edge - 1]["trk"], channel) and bit(rows[edge]["trk"], channel)]
-        assert rises == list(range(3 + 3 * channel + 8, 80, 9))
+        assert rises == list(range(5 + 3 * channel + 8, 80, 9))
 
 
-def test_channels_track_only_in_their_own_track_cycle():
+def test_channels_pre_track_once_then_track_only_in_their_own_track_cycle():
     rows = schedule.expected(0, [0b111] * 20)
-    assert [rows[edge]["trk"] for edge in range(12)] \
-        == [0, 0, 0b001, 0, 0, 0b010, 0, 0, 0b100, 0, 0, 0b001]
+    assert [rows[edge]["trk"] for edge in range(14)] \
+        == [0, 0, 0b001, 0, 0b001, 0b010, 0, 0b010, 0b100, 0, 0b100, 0, 0, 0b001]
     assert all(rows[edge]["hpre"] == rows[edge]["trk"] for edge in range(20))
 
 
-def test_first_trial_loads_in_the_track_cycle():
+def test_first_trial_loaded_in_the_pre_track_and_track_cycles():
     rows = schedule.expected(0, [0b111] * 20)
-    assert [rows[edge]["msb"] for edge in range(12)] \
-        == [0, 0, 0b001, 0b001, 0, 0b010, 0b010, 0, 0b100, 0b100, 0, 0b001]
-    assert [rows[edge]["lsb"] for edge in range(12)] \
-        == [0, 0, 0, 0, 0b001, 0, 0, 0b010, 0, 0, 0b100, 0]
+    assert [rows[edge]["msb"] for edge in range(14)] \
+        == [0, 0, 0b101, 0b101, 0b101, 0b111] + [0b110] * 3 + [0b100] * 3 + [0b000, 0b001]
+    assert [rows[edge]["lsb"] for edge in range(14)] \
+        == [0] * 6 + [0b001, 0, 0, 0b010, 0, 0, 0b100, 0]
 
 
 def test_known_codes_come_out_in_order_and_hold_three_clocks():
@@ -126,15 +127,17 @@ def test_bottom_trials():
         == [(1, 0), (1, 1), (1, 0)]
 
 
-def test_comparators_rest_in_the_transfer_and_track_cycles_from_the_first_edge():
+def test_comparators_rest_in_the_transfer_track_and_pre_track_cycles_from_the_first_edge():
     rows = schedule.expected(RELEASE, random_decisions(60))
     first, sample = RELEASE + 2, schedule.sampling_edge(RELEASE, 0)
     assert all(rows[edge]["cen"] == 0b111 for edge in range(first))
     for channel in range(3):
         resting = [edge for edge in range(first, 60) if not bit(rows[edge]["cen"], channel)]
-        expected = sorted(edge for edge in range(first, 60) if (edge - sample - 3 * channel) % 9 in (2, 8))
+        pre_track = sample + 3 * channel - 3
+        expected = sorted([pre_track] + [edge for edge in range(first, 60)
+                                         if (edge - sample - 3 * channel) % 9 in (2, 8)])
         assert resting == expected
-    assert [bit(rows[first]["cen"], channel) for channel in range(3)] == [0, 1, 0]
+    assert [bit(rows[first]["cen"], channel) for channel in range(3)] == [0, 1, 1]
     assert [bit(rows[sample + 2]["cen"], channel) for channel in range(3)] == [0, 0, 1]
 
 

@@ -68,7 +68,7 @@ module reset_test;
     #1 rst_n = 1'b1;
   endtask
 
-  // Edge r below is the first edge after a release, so sample k is taken at r + 3 + 3k.
+  // Edge r below is the first edge after a release, so sample k is taken at r + 5 + 3k.
   initial begin
     string path;
     if (!$value$plusargs("trace=%s", path)) path = "reset_trace.txt";
@@ -77,21 +77,21 @@ module reset_test;
 
     run(2);                                   // outputs unknown before the first reset
     assert_reset("power_on", 0, 3);
-    run(40);
-    assert_reset("lsb_phase", 1, 2);          // after r + 40: sample 11 in its LSB trials, sample 12 in its MSB trials
-    run(18);
-    assert_reset("conversion", 0, 1);         // after r + 17: sample 4 in its transfer cycle
+    run(42);
+    assert_reset("lsb_phase", 1, 2);          // after r + 42: sample 11 in its LSB trials, sample 12 in its MSB trials
+    run(20);
+    assert_reset("conversion", 0, 1);         // after r + 19: sample 4 in its transfer cycle
     run(1);
     assert_reset("synchroniser", 0, 2);       // after r, inside the synchroniser
-    run(7);
-    assert_reset("pulse", 0, 0);              // after r + 6, sample 0 in its first LSB trial
-    run(11);
-    assert_reset("before_code", 1, 1);        // after r + 11, one edge before the first DVALID
-    run(20);
-    assert_reset("low_phase", 0, 4);          // after r + 19
-    run(12);
-    assert_reset("first_code", 1, 3);         // after r + 12, the first DVALID
-    run(45);
+    run(9);
+    assert_reset("pulse", 0, 0);              // after r + 8, sample 0 in its first LSB trial
+    run(13);
+    assert_reset("before_code", 1, 1);        // after r + 13, one edge before the first DVALID
+    run(22);
+    assert_reset("low_phase", 0, 4);          // after r + 21
+    run(14);
+    assert_reset("first_code", 1, 3);         // after r + 14, the first DVALID
+    run(47);
     @(negedge clk);
 
     $fwrite(trace, "end %0d\n", edges);

@@ -53,8 +53,8 @@ comparator and bench were the same. A row marked sim comes from `signoff sim` ru
 because no clean-clone CI of it has finished: one was stopped after its sine and mismatch benches. The whole-circuit benches (sine, agreement, dnl and
 first_code) bond VSS through four wires of 1 nH and 0.5 ohm in parallel and run the control at the routed
 control's arrival: its clock reaches the registers after the clock-tree latency, and every output moves at the
-latest output arrival of the flow's report for the corner (ss_100C_1v60, tt_025C_1v80, ff_n40C_1v95), 0.60 and
-1.64 ns, 0.35 and 0.89 ns, 0.24 and 0.61 ns after the CLK pin. These delays are in
+latest output arrival of the flow's report for the corner (ss_100C_1v60, tt_025C_1v80, ff_n40C_1v95), 0.59 and
+1.65 ns, 0.35 and 0.90 ns, 0.24 and 0.61 ns after the CLK pin. These delays are in
 `benches/ceres_control_delays.inc`, which `measure/control_delays.py` writes from a flow run, and the flow bench
 fails when its own run differs from them by more than 0.02 ns. The mismatch and array benches drive the core's
 control lines from sources 0.86, 0.45 and 0.22 ns after the CLK edge, with VSS tied to the board ground. The
@@ -65,24 +65,24 @@ application notes.
 |---|---|---|---|---|---|---|
 | sine_tt | at most 1 LSB | 1 LSB | tt | extracted | sim | met |
 | sine | at most 1 LSB | 1 LSB at tt, ss and ff | all | extracted | sim | met |
-| power | at most 0.8 mW | 0.398 mW (core only; controller 1.463 mW, sum 1.861 mW) | tt | extracted | sim | met |
+| power | at most 0.8 mW | 0.398 mW (core only; controller 1.492 mW, sum 1.890 mW) | tt | extracted | sim | met |
 | stage_shift | within 2 mV, 30 draws | 5.73 mV (ff draw 4); -0.50 to 5.73 at ff, -1.16 to 3.94 at ss, 0 to 4.60 at tt; 42 of 180 outside | all | extracted | sim | pending |
 | offset_sigma | at most 4 mV sigma | 3.63 mV at ss, 3.52 at tt, 3.40 at ff | all | extracted | sim | met |
 | decision_time | at most 1.5 ns | 1.135 ns (85 C) | ss | extracted | CI | met |
 | input_noise (stretch) | at most 0.8 mV | 0.377 mV, an estimate from .noise | ff | extracted | CI | met |
-| dnl_63 | within 0.5 LSB | 0.44 LSB at ff (0.22 to 0.44); 0.09 to 0.28 at tt, -0.09 to 0.09 at ss | all | extracted | sim | met |
-| dnl_64 | within 0.5 LSB | 0.375 LSB at ss (0.25 to 0.375); 0 to 0.125 at tt, -0.125 to -0.03 at ff | all | extracted | sim | met |
+| dnl_63 | within 0.5 LSB | 0.44 LSB at ff (0.22 to 0.44); 0.125 to 0.28 at tt, -0.09 to 0.06 at ss | all | extracted | sim | met |
+| dnl_64 | within 0.5 LSB | 0.34 LSB at ss (0.25 to 0.34); 0 to 0.125 at tt, -0.125 to 0 at ff | all | extracted | sim | met |
 | sndr | at least 40 dB, 30 draws | 40.29 dB (ss draw 27); 40.79 at tt, 40.65 at ff | all | model at each extracted draw | sim | met |
 | sndr_raw (stretch) | at least 38 dB | 29.53 dB (ff draw 27); 29.92 at tt, 30.23 at ss | all | model | sim | missed, gates nothing |
 | agreement | at most 1 LSB | 1 LSB at tt, ss and ff | all | model against extracted | sim | met |
-| logic_bench | 0 failures | 0 (4458 edges, 20 resets, 874 codes) | RTL | Verilator | sim | met |
+| logic_bench | 0 failures | 0 (4458 edges, 20 resets, 861 codes) | RTL | Verilator | sim | met |
 | logic_reset | 0 unknown outputs | 0 (8 assertions, 5 releases) | RTL | Icarus | sim | met |
-| setup_slack_slow | at least 0 ns | 0.058 ns | ss_100C_1v60 | routed | sim | met |
-| hold_slack_slow | at least 0 ns | 0.334 ns | ss_100C_1v60 | routed | sim | met |
-| setup_slack_fast | at least 0 ns | 0.554 ns | ff_n40C_1v95 | routed | sim | met |
-| hold_slack_fast | at least 0 ns | 0.154 ns | ff_n40C_1v95 | routed | sim | met |
+| setup_slack_slow | at least 0 ns | 0.053 ns | ss_100C_1v60 | routed | sim | met |
+| hold_slack_slow | at least 0 ns | 0.402 ns | ss_100C_1v60 | routed | sim | met |
+| setup_slack_fast | at least 0 ns | 0.524 ns | ff_n40C_1v95 | routed | sim | met |
+| hold_slack_fast | at least 0 ns | 0.169 ns | ff_n40C_1v95 | routed | sim | met |
 | route_drc, route_antenna | 0 violations | 0 and 0 | | routed | sim | met |
-| controller_power (stretch) | reported | 1.463 mW at 150 MHz | tt_025C_1v80 | routed, OpenSTA | sim | reported |
+| controller_power (stretch) | reported | 1.492 mW at 150 MHz | tt_025C_1v80 | routed, OpenSTA | sim | reported |
 
 Rows of the project's own, in `signoff/ceres.toml`:
 
@@ -90,10 +90,11 @@ Rows of the project's own, in `signoff/ceres.toml`:
 |---|---|---|---|---|---|---|
 | port_gain | at least 0.6 | 0.618 (0.664 at tt, 0.709 at ss) | ff | extracted | sim | met |
 | stage2_gain | within 0.5 % | +1.17 % (+0.35 at tt, -0.12 at ff), set long by the gain trim | ss | extracted | sim | pending |
-| aperture | at most 0.5 ns | 0.452 ns at tt, 0.552 ns at ss, 0.401 ns at ff | all | extracted | sim | pending at ss |
-| channel_skew | at most 20 ps | 3.6 ps | tt | extracted | sim | met |
-| reference_at_decision | at most 1 mV | 0.71 mV (0.51 at tt, 0.47 at ss), against the VSS pin | ff | extracted | sim | met |
+| aperture | at most 0.5 ns | 0.445 ns at tt, 0.552 ns at ss, 0.399 ns at ff | all | extracted | sim | pending at ss |
+| channel_skew | at most 20 ps | 2.5 ps | tt | extracted | sim | met |
+| reference_at_decision | at most 1 mV | 0.70 mV (0.62 at tt, 0.39 at ss), against the VSS pin | ff | extracted | sim | met |
 | first_code | at most 1 LSB | 1 LSB at tt, ss and ff | all | extracted | sim | met |
+| first_code_top | at most 1 LSB | 1 LSB at tt and ff, 0 at ss | all | extracted | sim | met |
 | array_sndr | at least 42.5 dB | 43.25 dB (43.25 to 43.31 over the corners) | tt | model with the arrays' weights from the core | sim | met |
 | input_gate_spread | at most 152 ohm | 129 ohm (36 at tt, 16 at ff) | ss | schematic | sim | met |
 | residue_droop | at most 0.5 mV | 0.024 mV | ff | schematic | sim | met |
@@ -128,9 +129,9 @@ draw stays above 40.2 dB.
 
 The core's drivers need every control line within 1.7 ns of the rising CLK edge, which the flow takes as its
 output budget. At ss_100C_1v60 the clock tree, built on CLK without insertion delay, reaches the first register
-0.60 ns after the CLK pin, and the latest line (D2D[0]) arrives at 1.64 ns. Each comparator decision picks
+0.59 ns after the CLK pin, and the latest line (D2U[0]) arrives at 1.65 ns. Each comparator decision picks
 between two next states right at its register, so the cmp paths still meet setup with the earlier capture edge.
-The control's power, 1.46 mW, is above the 0.4 mW that the plan aimed at.
+The control's power, 1.49 mW, is above the 0.4 mW that the plan aimed at.
 
 ## Model
 
@@ -170,12 +171,15 @@ off. The main configuration ends SIGNOFF OPEN: every row that is not met and eve
 ## Reset and latency
 
 RST_N is asserted asynchronously and released through a two-stage synchroniser. After RST_N rises, the first
-sample is taken on the fourth rising CLK edge, and its code comes out with DVALID on the thirteenth. A code then
+sample is taken on the sixth rising CLK edge, and its code comes out with DVALID on the fifteenth. A code then
 follows every three clocks, each nine clocks after its sample. In reset no channel tracks and every comparator
-evaluates. Channel 0's comparator then rests for one track cycle before sample 0, and a channel tracks only in
-its own track cycle, in which the control also loads the first MSB trial, so each first conversion starts as a
-later one does. DVALID marks only codes that a whole conversion made. The first_code row holds each channel's
-first code within 1 LSB.
+evaluates. Before its first sample each channel tracks once more, two cycles before its track cycle, with its
+comparator resting as in a track cycle, and holds that sample on its first MSB trial. In its track cycle the top
+plate then moves by the input's change since the held sample, as before a later sample it moves by the change
+since the channel's last sample. Channel 0's comparator rests for one track cycle before sample 0, and outside
+the pre-track a channel tracks only in its own track cycle. DVALID marks only codes that a whole conversion
+made. The first_code row holds each channel's first code within 1 LSB just below three transitions, and the
+first_code_top row holds its first and second codes within 1 LSB at 124.62 LSB, near the top of the range.
 
 ## Ground and power-up
 

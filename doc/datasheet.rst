@@ -9,7 +9,7 @@ comparator therefore decides all seven bits of a sample, and no amplifier stands
 
 Every figure below names its source: the transistors with the comparator and port mux extracted
 ("extracted"), the schematic, or the behavioural model in ``model/``. A run marked CI is the clean-clone CI run
-recorded in the README, and one marked sim is a ``signoff sim`` run of this design outside CI.
+of this design recorded in the README.
 
 Pins
 ----
@@ -64,7 +64,7 @@ track cycle, in which its comparator rests as before any later sample, follows t
 pre-track a channel tracks only in its own track cycle, so at each sampling edge only the sampling channel loads
 VIN. The control loads the first MSB trial in the track cycle, and the channel's bottom plates leave VIN and take
 it a few gate delays after the sampling edge opens the top plate. DVALID marks only codes of whole conversions.
-In the first_code bench's top run (DC at 124.62 LSB, ``signoff sim``) every first conversion reads as the
+In the first_code bench's top run (DC at 124.62 LSB, CI) every first conversion reads as the
 channel's second one at tt and ss; at ff channel 1's first conversion reads one code above its second, within
 the 1 LSB row. The logic bench checks the schedule at every edge against the schedule reference
 ``model/schedule.py``, and the Icarus reset test checks it for five releases.
@@ -90,63 +90,63 @@ Performance
      - 1 LSB
      - 1 / 1 / 1 LSB
      - extracted
-     - sim, sine bench
+     - CI, sine bench
    * - Power from VDD, VREF1 and VREF2 at 50 MS/s
      - 0.8 mW
      - 0.398 mW at tt
      - extracted
-     - sim, sine bench
+     - CI, sine bench
    * - Controller power at 150 MHz
      - reported
      - 1.492 mW at tt
      - routed netlist, OpenSTA
-     - sim, flow bench
+     - CI, flow bench
    * - SNDR near fs/3 after offset subtraction, worst of 30 draws
      - 40 dB
      - 40.79 / 40.29 / 40.65 dB
      - model at each draw's extracted comparator
-     - sim, mismatch bench
+     - CI, mismatch bench
    * - SNDR with no offset subtraction, worst of 30 draws (stretch)
      - 38 dB
      - 29.92 / 30.23 / 29.53 dB (unmet)
      - model
-     - sim, mismatch bench
+     - CI, mismatch bench
    * - Model against transistors, same sine
      - 1 LSB
      - 1 / 1 / 1 LSB
      - model and extracted
-     - sim, agreement bench
+     - CI, agreement bench
    * - DNL of code 63, worst of six channel and array pairs
      - 0.5 LSB
      - 0.28 / -0.09 / 0.44 LSB
      - extracted
-     - sim, dnl bench
+     - CI, dnl bench
    * - DNL of code 64
      - 0.5 LSB
      - 0.125 / 0.34 / -0.125 LSB
      - extracted
-     - sim, dnl bench
+     - CI, dnl bench
    * - First code of each channel after reset, input 0.1 to 0.3 LSB below a transition, DC and 66 mV/ns
        slopes
      - 1 LSB
      - 1 / 1 / 1 LSB
      - extracted
-     - sim, first_code bench
+     - CI, first_code bench
    * - First and second code of each channel after reset, DC input at 124.62 LSB
      - 1 LSB
-     - 1 / 0 / 1 LSB
+     - 0 / 0 / 1 LSB
      - extracted
-     - sim, first_code bench
+     - CI, first_code bench
    * - Comparator offset sigma, 30 draws
      - 4 mV
      - 3.52 / 3.63 / 3.40 mV
      - extracted
-     - sim, mismatch bench
+     - CI, mismatch bench
    * - Stage-dependent threshold, worst of 30 draws
      - 2 mV
      - 4.60 / 3.94 / 5.73 mV (unmet)
      - extracted
-     - sim, mismatch bench
+     - CI, mismatch bench
    * - Decision time at 5 mV, ss, 1.71 V
      - 1.5 ns
      - 1.135 ns at ss, 85 C (1.034 at -40 C)
@@ -266,7 +266,7 @@ Application notes
   which damps the bond-wire resonance within one bit cycle, and VCM branches from the VREF1 pin with its own
   20 pF. VREF2 carries 20 pF, and VDD 51 pF plus 97 pF behind about 5 ohm, which damps the supply and ground
   bond wires. With these, the largest VREF1 excursion against the VSS pin at a decision instant was
-  0.62 mV at tt (sine bench, ``signoff sim``).
+  0.62 mV at tt (sine bench, CI).
 - Ground: the whole-circuit figures (sine, agreement, dnl and first_code) hold with VSS through four bond
   wires of 1 nH and 0.5 ohm in parallel. A single VSS bond wire of about 1 nH failed the code-63 width at ff. Keep the
   VSS connection to the board ground as short and as wide as the package allows.

@@ -47,12 +47,10 @@ doc/design_review.rst and the crossing runs in doc/crossings.rst.
 "Extracted" means that the comparator and the port mux are simulated from their extracted layouts (capacitance
 only) and every other block from its schematic. "Model" means the behavioural model in `model/`, run by the
 bench at parameters that the same bench measured on the transistors. Figures are the worst over the corners (tt;
-ss at 1.71 V and -40 C; ff at 1.89 V and 85 C) and draws that the row names. A row marked CI comes from one
-clean-clone CI run (`bash .ci/run`, which runs `signoff run signoff/ceres.toml`) of an earlier state whose
-comparator and bench were the same. A row marked sim comes from `signoff sim` runs of this design outside CI,
-because no clean-clone CI of it has finished: one was stopped after its sine and mismatch benches. The whole-circuit benches (sine, agreement, dnl and
-first_code) bond VSS through four wires of 1 nH and 0.5 ohm in parallel and run the control at the routed
-control's arrival: its clock reaches the registers after the clock-tree latency, and every output moves at the
+ss at 1.71 V and -40 C; ff at 1.89 V and 85 C) and draws that the row names. Every row comes from one
+clean-clone CI run of this design (`bash .ci/run`, which runs `signoff run signoff/ceres.toml`), the one whose
+CPU times are below. The whole-circuit benches (sine, agreement, dnl and first_code) bond VSS through four
+wires of 1 nH and 0.5 ohm in parallel and run the control at the routed control's arrival: its clock reaches the registers after the clock-tree latency, and every output moves at the
 latest output arrival of the flow's report for the corner (ss_100C_1v60, tt_025C_1v80, ff_n40C_1v95), 0.59 and
 1.65 ns, 0.35 and 0.90 ns, 0.24 and 0.61 ns after the CLK pin. These delays are in
 `benches/ceres_control_delays.inc`, which `measure/control_delays.py` writes from a flow run, and the flow bench
@@ -63,41 +61,41 @@ application notes.
 
 | Row | Limit | Figure | Corner | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| sine_tt | at most 1 LSB | 1 LSB | tt | extracted | sim | met |
-| sine | at most 1 LSB | 1 LSB at tt, ss and ff | all | extracted | sim | met |
-| power | at most 0.8 mW | 0.398 mW (core only; controller 1.492 mW, sum 1.890 mW) | tt | extracted | sim | met |
-| stage_shift | within 2 mV, 30 draws | 5.73 mV (ff draw 4); -0.50 to 5.73 at ff, -1.16 to 3.94 at ss, 0 to 4.60 at tt; 42 of 180 outside | all | extracted | sim | pending |
-| offset_sigma | at most 4 mV sigma | 3.63 mV at ss, 3.52 at tt, 3.40 at ff | all | extracted | sim | met |
+| sine_tt | at most 1 LSB | 1 LSB | tt | extracted | CI | met |
+| sine | at most 1 LSB | 1 LSB at tt, ss and ff | all | extracted | CI | met |
+| power | at most 0.8 mW | 0.398 mW (core only; controller 1.492 mW, sum 1.890 mW) | tt | extracted | CI | met |
+| stage_shift | within 2 mV, 30 draws | 5.73 mV (ff draw 4); -0.50 to 5.73 at ff, -1.16 to 3.94 at ss, 0 to 4.60 at tt; 42 of 180 outside | all | extracted | CI | pending |
+| offset_sigma | at most 4 mV sigma | 3.63 mV at ss, 3.52 at tt, 3.40 at ff | all | extracted | CI | met |
 | decision_time | at most 1.5 ns | 1.135 ns (85 C) | ss | extracted | CI | met |
 | input_noise (stretch) | at most 0.8 mV | 0.377 mV, an estimate from .noise | ff | extracted | CI | met |
-| dnl_63 | within 0.5 LSB | 0.44 LSB at ff (0.22 to 0.44); 0.125 to 0.28 at tt, -0.09 to 0.06 at ss | all | extracted | sim | met |
-| dnl_64 | within 0.5 LSB | 0.34 LSB at ss (0.25 to 0.34); 0 to 0.125 at tt, -0.125 to 0 at ff | all | extracted | sim | met |
-| sndr | at least 40 dB, 30 draws | 40.29 dB (ss draw 27); 40.79 at tt, 40.65 at ff | all | model at each extracted draw | sim | met |
-| sndr_raw (stretch) | at least 38 dB | 29.53 dB (ff draw 27); 29.92 at tt, 30.23 at ss | all | model | sim | missed, gates nothing |
-| agreement | at most 1 LSB | 1 LSB at tt, ss and ff | all | model against extracted | sim | met |
-| logic_bench | 0 failures | 0 (4458 edges, 20 resets, 861 codes) | RTL | Verilator | sim | met |
-| logic_reset | 0 unknown outputs | 0 (8 assertions, 5 releases) | RTL | Icarus | sim | met |
-| setup_slack_slow | at least 0 ns | 0.053 ns | ss_100C_1v60 | routed | sim | met |
-| hold_slack_slow | at least 0 ns | 0.402 ns | ss_100C_1v60 | routed | sim | met |
-| setup_slack_fast | at least 0 ns | 0.524 ns | ff_n40C_1v95 | routed | sim | met |
-| hold_slack_fast | at least 0 ns | 0.169 ns | ff_n40C_1v95 | routed | sim | met |
-| route_drc, route_antenna | 0 violations | 0 and 0 | | routed | sim | met |
-| controller_power (stretch) | reported | 1.492 mW at 150 MHz | tt_025C_1v80 | routed, OpenSTA | sim | reported |
+| dnl_63 | within 0.5 LSB | 0.44 LSB at ff (0.22 to 0.44); 0.125 to 0.28 at tt, -0.09 to 0.06 at ss | all | extracted | CI | met |
+| dnl_64 | within 0.5 LSB | 0.34 LSB at ss (0.25 to 0.34); 0 to 0.125 at tt, -0.125 to 0 at ff | all | extracted | CI | met |
+| sndr | at least 40 dB, 30 draws | 40.29 dB (ss draw 27); 40.79 at tt, 40.65 at ff | all | model at each extracted draw | CI | met |
+| sndr_raw (stretch) | at least 38 dB | 29.53 dB (ff draw 27); 29.92 at tt, 30.23 at ss | all | model | CI | missed, gates nothing |
+| agreement | at most 1 LSB | 1 LSB at tt, ss and ff | all | model against extracted | CI | met |
+| logic_bench | 0 failures | 0 (4458 edges, 20 resets, 861 codes) | RTL | Verilator | CI | met |
+| logic_reset | 0 unknown outputs | 0 (8 assertions, 5 releases) | RTL | Icarus | CI | met |
+| setup_slack_slow | at least 0 ns | 0.053 ns | ss_100C_1v60 | routed | CI | met |
+| hold_slack_slow | at least 0 ns | 0.402 ns | ss_100C_1v60 | routed | CI | met |
+| setup_slack_fast | at least 0 ns | 0.5235 ns | ff_n40C_1v95 | routed | CI | met |
+| hold_slack_fast | at least 0 ns | 0.1685 ns | ff_n40C_1v95 | routed | CI | met |
+| route_drc, route_antenna | 0 violations | 0 and 0 | | routed | CI | met |
+| controller_power (stretch) | reported | 1.492 mW at 150 MHz | tt_025C_1v80 | routed, OpenSTA | CI | reported |
 
 Rows of the project's own, in `signoff/ceres.toml`:
 
 | Row | Limit | Figure | Corner | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| port_gain | at least 0.6 | 0.618 (0.664 at tt, 0.709 at ss) | ff | extracted | sim | met |
-| stage2_gain | within 0.5 % | +1.17 % (+0.35 at tt, -0.12 at ff), set long by the gain trim | ss | extracted | sim | pending |
-| aperture | at most 0.5 ns | 0.445 ns at tt, 0.552 ns at ss, 0.399 ns at ff | all | extracted | sim | pending at ss |
-| channel_skew | at most 20 ps | 2.5 ps | tt | extracted | sim | met |
-| reference_at_decision | at most 1 mV | 0.70 mV (0.62 at tt, 0.39 at ss), against the VSS pin | ff | extracted | sim | met |
-| first_code | at most 1 LSB | 1 LSB at tt, ss and ff | all | extracted | sim | met |
-| first_code_top | at most 1 LSB | 1 LSB at tt and ff, 0 at ss | all | extracted | sim | met |
-| array_sndr | at least 42.5 dB | 43.25 dB (43.25 to 43.31 over the corners) | tt | model with the arrays' weights from the core | sim | met |
-| input_gate_spread | at most 152 ohm | 129 ohm (36 at tt, 16 at ff) | ss | schematic | sim | met |
-| residue_droop | at most 0.5 mV | 0.024 mV | ff | schematic | sim | met |
+| port_gain | at least 0.6 | 0.618 (0.664 at tt, 0.709 at ss) | ff | extracted | CI | met |
+| stage2_gain | within 0.5 % | +1.17 % (+0.35 at tt, -0.12 at ff), set long by the gain trim | ss | extracted | CI | pending |
+| aperture | at most 0.5 ns | 0.445 ns at tt, 0.552 ns at ss, 0.399 ns at ff | all | extracted | CI | pending at ss |
+| channel_skew | at most 20 ps | 2.8 ps at ff (2.5 at tt, 2.2 at ss) | all | extracted | CI | met |
+| reference_at_decision | at most 1 mV | 0.70 mV (0.62 at tt, 0.39 at ss), against the VSS pin | ff | extracted | CI | met |
+| first_code | at most 1 LSB | 1 LSB at tt, ss and ff | all | extracted | CI | met |
+| first_code_top | at most 1 LSB | 1 LSB at ff, 0 at tt and ss | all | extracted | CI | met |
+| array_sndr | at least 42.5 dB | 43.25 dB (43.25 to 43.31 over the corners) | tt | model with the arrays' weights from the core | CI | met |
+| input_gate_spread | at most 152 ohm | 129 ohm (36 at tt, 16 at ff) | ss | schematic | CI | met |
+| residue_droop | at most 0.5 mV | 0.024 mV | ff | schematic | CI | met |
 | port_droop | at most 0.5 mV | 0.001 mV | ff | extracted | CI | met |
 | port_settling | at most 2.3 ns | 0.638 ns | ss | extracted | CI | met |
 
@@ -204,39 +202,36 @@ failure notes have the other settings tried).
 
 ## CPU time
 
-Measured in one whole run of `bash .ci/run` on a clean clone, on 8 cores, of the design before the sampled flag
-and the bonded benches. A later clean-clone run of this design with the earlier gain trim, stopped after its sine and
-mismatch benches, took 32 minutes a sine corner and about 6 minutes a mismatch draw. Each ngspice run is
-single-threaded, so a run's wall time, taken here while eight runs shared the machine, is its CPU time; the flow
-gives its own CPU time. Every bench took longer a run than the same bench in the clean-clone runs before (sine
-469 s against 397 s, mismatch draws 156 s against 124 s), with the sine's circuit and control unchanged but for
-the first samples, so the growth is most likely the machine's shared load, which was not recorded.
+Measured in one whole run of `bash .ci/run` on a clean clone of this design, on 8 cores. Each ngspice run is
+single-threaded, so a run's wall time, taken from its folder's first and last file while eight runs shared the
+machine, is its CPU time. Every whole-circuit bench took about twice as long a run as in the clean-clone run
+before the sampled flag (sine 858 s against 469 s); the whole-circuit runs are two clocks longer now, and the
+rest is most likely the machine, whose load beside CI was not recorded.
 
 | Bench | Runs | Mean per run | Longest run | CPU-minutes |
 |---|---|---|---|---|
-| sine (48 samples, whole circuit) | 3 | 469 s | 477 s | 23.5 |
-| agreement (the same sine, whole circuit, then a threshold run and the model) | 3 | 578 s | 589 s | 28.9 |
-| dnl (about 140 samples, whole circuit) | 3 | 1170 s | 1202 s | 58.5 |
-| first_code (three transients of 21 clocks from reset, whole circuit) | 3 | 268 s | 289 s | 13.4 |
-| mismatch (one comparator a draw, about 11 conversions, then the model) | 93 | 156 s | 279 s | 241.4 |
-| decision | 2 | 185 s | 186 s | 6.2 |
-| flow (synthesis to routing, timing at three Liberty files, power) | 1 | 288 s | 288 s | 4.8 |
-| array (stage-2 weights on the core, then the model) | 3 | 58 s | 65 s | 2.9 |
-| muxpath | 2 | 75 s | 101 s | 2.5 |
-| switch | 2 | 58 s | 63 s | 1.9 |
-| noise | 3 | 10 s | 13 s | 0.5 |
-| logic (Verilator bench and Icarus reset test) | 1 | 8 s | 8 s | 0.1 |
+| sine (48 samples, whole circuit) | 3 | 858 s | 922 s | 42.9 |
+| agreement (the same sine, whole circuit, then a threshold run and the model) | 3 | 1087 s | 1153 s | 54.4 |
+| dnl (about 140 samples, whole circuit) | 3 | 2746 s | 2899 s | 137.3 |
+| first_code (four transients from reset, three of 23 clocks and one of 32, whole circuit) | 3 | 680 s | 740 s | 34.0 |
+| mismatch (one comparator a draw, about 11 conversions, then the model) | 93 | 167 s | 243 s | 258.9 |
+| decision | 2 | 182 s | 191 s | 6.1 |
+| flow (synthesis to routing, timing at three Liberty files, power) | 1 | 177 s | 177 s | 2.9 |
+| array (stage-2 weights on the core, then the model) | 3 | 63 s | 66 s | 3.2 |
+| muxpath | 2 | 80 s | 105 s | 2.7 |
+| switch | 2 | 77 s | 78 s | 2.6 |
+| noise | 3 | 9 s | 10 s | 0.5 |
+| logic (Verilator bench and Icarus reset test) | 1 | 6 s | 6 s | 0.1 |
 
-The three planted faults took 84 s together. The model's part of a mismatch draw takes under 0.1 s.
+The three planted faults took 167 s together. The model's part of a mismatch draw takes under 0.1 s.
 
-CI took 3284 s of wall time (55 minutes) and 385 CPU-minutes of user time, with 4 more of system time. That is
-inside 60 minutes on 8 cores but more than twice the 150 CPU-minutes allowed, and it is listed in
-`signoff/pending`. The mismatch bench takes about two thirds. Its 50 ps step, which ss needs, costs about 1.6
-times the 200 ps it used before; the other settings tried are in the failure notes. The agreement bench adds a
-second whole-circuit run at each corner because signoff takes `agreement.max_model_error` only from a bench of
-that name.
+CI took 5321 s of wall time (89 minutes) and 549 CPU-minutes of user time, with 4 more of system time. That is
+inside the 120 minutes at which CI is stopped, but over 30 minutes on 8 cores and more than three times the 150
+CPU-minutes allowed, and it is listed in `signoff/pending`. The mismatch bench takes about half, the dnl bench a
+quarter. The mismatch bench's 50 ps step, which ss needs, costs about 1.6 times the 200 ps it used before; the
+other settings tried are in the failure notes. The agreement bench adds a second whole-circuit run at each
+corner because signoff takes `agreement.max_model_error` only from a bench of that name.
 
 The budget, rewritten from earlier runs, is a whole-circuit sine run within 7 minutes and a dnl corner within
 16 minutes under CI's load, a mismatch draw within 60 s and CI within 150 CPU-minutes. In this run all four are
-missed: a sine run took 7.8 minutes and a dnl corner up to 20 minutes, and the mismatch bench keeps the last
-two out of reach.
+missed: a sine run took up to 15 minutes, a dnl corner up to 48 minutes and a mismatch draw up to 4 minutes.

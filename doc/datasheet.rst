@@ -196,11 +196,11 @@ the 48 codes of the transistor sine at tt and the model's codes for the same sam
 Offset subtraction
 ------------------
 
-Each channel's comparator has its own offset, 4.2 mV sigma at its input, and that appears as a tone at fs/3
-and its image. The host removes it with a shorted-input record: each channel converts 32 DC levels spread
-over one LSB around mid-scale, the same levels for all channels, and each channel's mean code less the
-three-channel mean is subtracted from that channel's codes in fractional LSB. The model records 16 passes of
-the 32 levels so that comparator noise leaves under 0.05 LSB on each mean.
+Each channel's comparator has its own offset, 3.40 to 3.63 mV sigma at its input (Performance table), and that
+appears as a tone at fs/3 and its image. The host removes it with a shorted-input record: each channel converts
+32 DC levels spread over one LSB around mid-scale, the same levels for all channels, and each channel's mean
+code less the three-channel mean is subtracted from that channel's codes in fractional LSB. The model records 16
+passes of the 32 levels so that comparator noise leaves under 0.05 LSB on each mean.
 
 Power
 -----
@@ -212,19 +212,21 @@ Power
      - Power at tt, 150 MHz clock, 50 MS/s
      - Source
    * - Core (comparators, arrays, drivers, clock gates) from VDD, VREF1 and VREF2
-     - 0.382 mW
+     - 0.398 mW
      - extracted, sine bench
    * - Controller
-     - 1.246 mW
+     - 1.492 mW
      - routed netlist, flow bench
    * - Sum
-     - 1.628 mW
+     - 1.890 mW
      -
 
 The controller's power comes from OpenSTA on the routed netlist at the typical Liberty, with switching activity
-from a zero-delay simulation of 360 clocks with random decisions; the clock tree takes 0.33 mW of it. The output
-and result registers are clock-gated, so they clock once per sample. The controller is above the 0.4 mW that
-the plan aimed at, and the sum is above the 0.8 mW that the specification holds for the core alone.
+from a zero-delay simulation of 360 clocks with random decisions; the clock network (OpenSTA's clock group)
+takes 0.473 mW of it. The figures come from the CI run that the Performance table quotes. The result register
+loads on a gated clock once per sample; DOUT loads a clock later on CLK with an enable. The controller is above
+the 0.4 mW that the plan aimed at, and the sum is above the 0.8 mW that the specification holds for the core
+alone.
 
 Figure of merit
 ---------------
@@ -233,8 +235,8 @@ The source paper, "A pipelining method for the design of a high-speed, low-power
 pre-layout simulation), reports a 7-bit, 83.3 MS/s converter in 180 nm CMOS at 4.56 mW and 1.2 V with an
 SNDR of 37.8 dB at a 27.4 MHz input, and a figure of merit of 433 fJ per conversion step, defined there as
 P / (2 fs 2^ENOB). On the same definition, with the summed power above and the worst SNDR of the model
-after offset subtraction (40.31 dB, an ENOB of 6.40), ceres-twostep reaches 192 fJ per conversion step, or 385 fJ with
-the more common P / (fs 2^ENOB). The
+after offset subtraction in the Performance table (40.29 dB, an ENOB of 6.40), ceres-twostep reaches 224 fJ per
+conversion step, or 448 fJ with the more common P / (fs 2^ENOB). The
 bases differ: our SNDR comes from the model at the extracted comparator's draws and near fs/3, and our power
 from the transistors and the routed controller, in another process.
 
@@ -270,6 +272,11 @@ Application notes
 - Ground: the whole-circuit figures (sine, agreement, dnl and first_code) hold with VSS through four bond
   wires of 1 nH and 0.5 ohm in parallel. A single VSS bond wire of about 1 nH failed the code-63 width at ff. Keep the
   VSS connection to the board ground as short and as wide as the package allows.
+- Other pins in the whole-circuit benches: VDD comes from a 1 uF board capacitor through one bond of 1 nH and
+  0.2 ohm; VIN comes straight from its 100 ohm source and CLK straight from its 50 ohm source, with no bond
+  wire or pad capacitance. The figures above hold with these connections; no bench in CI simulates a bond
+  wire or pad on VIN or CLK, or another VDD bond. The code-63 width is the figure most sensitive to the bonds,
+  as the single VSS bond above shows.
 - Power-up: apply VDD before or together with VREF1 and VREF2, and never hold a reference pin above VDD. The
   PMOS switches on VREF1 and VCM have their wells on VDD, so in an unpowered die their drain junctions conduct
   from the reference pins and pull the references down through their source resistance. Codes are valid once

@@ -123,8 +123,8 @@ Minor findings
    * - M6
      - Controller power of 0.4 to 0.6 mW was missing from the power figure.
      - The power row covers VDD, VREF1 and VREF2 of the core; the controller is reported apart.
-     - ``controller_power`` from the flow (reported beside the core's power in the datasheet). The output and
-       result registers are clock-gated. Done, above the 0.4 mW target.
+     - ``controller_power`` from the flow (reported beside the core's power in the datasheet). The result register
+       loads on a gated clock; DOUT loads on CLK with an enable. Done, above the 0.4 mW target.
    * - M7
      - Hi carried one path end where an array carries three.
      - Two dummy path ends on each Hi, and port 1 reaches its comparator through a replica path.

@@ -182,7 +182,9 @@ first_code_top row holds its first and second codes within 1 LSB at 124.62 LSB, 
 ## Ground and power-up
 
 The figures of the whole-circuit benches hold with VSS through four bond wires of 1 nH and 0.5 ohm in parallel.
-A single VSS bond wire of about 1 nH failed the code-63 width at ff. VDD must come up before or together with
+A single VSS bond wire of about 1 nH failed the code-63 width at ff. VDD reaches its pin from a 1 uF board
+capacitor through 1 nH and 0.2 ohm, VIN straight from its 100 ohm source and CLK straight from its 50 ohm source;
+no bench in CI puts a bond wire or pad on VIN or CLK. VDD must come up before or together with
 VREF1 and VREF2, and a reference pin must never sit above VDD. Codes are valid once the references have settled
 on their board capacitors after power-up. The datasheet's application notes give the reasons.
 

@@ -234,6 +234,11 @@ quarter. The mismatch bench's 50 ps step, which ss needs, costs about 1.6 times 
 other settings tried are in the failure notes. The agreement bench adds a second whole-circuit run at each
 corner because signoff takes `agreement.max_model_error` only from a bench of that name.
 
+A second clean-clone run of the same design, after a change to the documents alone, gave the same figures in
+every row and took 6501 s of wall time (108 minutes) and 719 CPU-minutes of user time. Each bench's mean run
+was 1.1 to 1.5 times as long as in the table (sine 1316 s, dnl 3106 s, mismatch 228 s), with nothing else run
+on this machine beside it; the design, benches and seeds were the same.
+
 The budget, rewritten from earlier runs, is a whole-circuit sine run within 7 minutes and a dnl corner within
 16 minutes under CI's load, a mismatch draw within 60 s and CI within 150 CPU-minutes. In this run all four are
 missed: a sine run took up to 15 minutes, a dnl corner up to 48 minutes and a mismatch draw up to 4 minutes.

@@ -275,8 +275,8 @@ Application notes
 - Other pins in the whole-circuit benches: VDD comes from a 1 uF board capacitor through one bond of 1 nH and
   0.2 ohm; VIN comes straight from its 100 ohm source and CLK straight from its 50 ohm source, with no bond
   wire or pad capacitance. The figures above hold with these connections; no bench in CI simulates a bond
-  wire or pad on VIN or CLK, or another VDD bond. The code-63 width is the figure most sensitive to the bonds,
-  as the single VSS bond above shows.
+  wire or pad on VIN or CLK, or another VDD bond. Of the figures, the code-63 width is the one that a change
+  of bond (the single VSS bond above) has been seen to fail.
 - Power-up: apply VDD before or together with VREF1 and VREF2, and never hold a reference pin above VDD. The
   PMOS switches on VREF1 and VCM have their wells on VDD, so in an unpowered die their drain junctions conduct
   from the reference pins and pull the references down through their source resistance. Codes are valid once

@@ -49,7 +49,7 @@ only) and every other block from its schematic. "Model" means the behavioural mo
 bench at parameters that the same bench measured on the transistors. Figures are the worst over the corners (tt;
 ss at 1.71 V and -40 C; ff at 1.89 V and 85 C) and draws that the row names. Every row comes from one
 clean-clone CI run of this design (`bash .ci/run`, which runs `signoff run signoff/ceres.toml`), the one whose
-CPU times are below. The whole-circuit benches (sine, agreement, dnl and first_code) bond VSS through four
+CPU table is below (5321 s of wall time). The whole-circuit benches (sine, agreement, dnl and first_code) bond VSS through four
 wires of 1 nH and 0.5 ohm in parallel and run the control at the routed control's arrival: its clock reaches the registers after the clock-tree latency, and every output moves at the
 latest output arrival of the flow's report for the corner (ss_100C_1v60, tt_025C_1v80, ff_n40C_1v95), 0.59 and
 1.65 ns, 0.35 and 0.90 ns, 0.24 and 0.61 ns after the CLK pin. These delays are in
@@ -240,5 +240,5 @@ was 1.1 to 1.5 times as long as in the table (sine 1316 s, dnl 3106 s, mismatch 
 on this machine beside it; the design, benches and seeds were the same.
 
 The budget, rewritten from earlier runs, is a whole-circuit sine run within 7 minutes and a dnl corner within
-16 minutes under CI's load, a mismatch draw within 60 s and CI within 150 CPU-minutes. In this run all four are
+16 minutes under CI's load, a mismatch draw within 60 s and CI within 150 CPU-minutes. In the table's run all four are
 missed: a sine run took up to 15 minutes, a dnl corner up to 48 minutes and a mismatch draw up to 4 minutes.
